@@ -1,0 +1,103 @@
+Lodecyc conversions 2 LSB either side of both comparator thresholds, controller cosimulated
+.include $ROOT/lodecyc.spice
+.include $ROOT/rtl/ctrl_cosim.spice
+
+* SUPPLY AND REFERENCES
+VDD vdd 0 {vdd}
+VREFP refp_src 0 {vrefp}
+VREFN refn_src 0 {vrefn}
+VCM cm_src 0 {vcm}
+RREFP refp_src refp 100
+RREFN refn_src refn 100
+RCM cm_src cm 100
+
+* CLOCK AND RESET
+* 100 kHz, reset ends at 50 us and the conversions end at 545, 1045, 1545 and 2045 us
+VCLK clk_src 0 pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
+RCLK clk_src clk 200
+VRST rst_src 0 pwl(0 0 50u 0 50.002u {vdd})
+RRST rst_src rst_n 200
+
+* INPUT
+* VCM + Vref/4 and VCM - Vref/4, each 2 LSB (1.5625 mV) below and above. Each level is held
+* through the track cycles of its own conversion only.
+VIN in_src 0 pwl(0 0.9984375 300u 0.9984375 300.1u 1.0015625 800u 1.0015625 800.1u 0.7984375
++ 1300u 0.7984375 1300.1u 0.8015625)
+RIN in_src in 1k
+
+* CONVERTER
+Xadc vdd 0 in refp refn cm clk rst_n c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 drdy lodecyc
+
+* OUTPUT LOADS
+CL9 c9 0 10f
+CL8 c8 0 10f
+CL7 c7 0 10f
+CL6 c6 0 10f
+CL5 c5 0 10f
+CL4 c4 0 10f
+CL3 c3 0 10f
+CL2 c2 0 10f
+CL1 c1 0 10f
+CL0 c0 0 10f
+CLD drdy 0 10f
+
+* TIME STEP
+* Breakpoints every 4 ns for 250 ns after each CLK falling edge keep the step short through
+* the strobe. With longer steps ngspice can throw a regenerated StrongARM latch into its
+* other state long after it has decided, which a run with a 1 ns step does not show.
+VSTEP step 0 pwl(0 0 9.99u 0 10u 0 10.004u 1m 10.008u 0 10.012u 1m 10.016u 0 10.020u 1m 10.024u
++ 0 10.028u 1m 10.032u 0 10.036u 1m 10.040u 0 10.044u 1m 10.048u 0 10.052u 1m 10.056u 0 10.060u
++ 1m 10.064u 0 10.068u 1m 10.072u 0 10.076u 1m 10.080u 0 10.084u 1m 10.088u 0 10.092u 1m 10.096u
++ 0 10.100u 1m 10.104u 0 10.108u 1m 10.112u 0 10.116u 1m 10.120u 0 10.124u 1m 10.128u 0 10.132u
++ 1m 10.136u 0 10.140u 1m 10.144u 0 10.148u 1m 10.152u 0 10.156u 1m 10.160u 0 10.164u 1m 10.168u
++ 0 10.172u 1m 10.176u 0 10.180u 1m 10.184u 0 10.188u 1m 10.192u 0 10.196u 1m 10.200u 0 10.204u
++ 1m 10.208u 0 10.212u 1m 10.216u 0 10.220u 1m 10.224u 0 10.228u 1m 10.232u 0 10.236u 1m 10.240u
++ 0 10.244u 1m 10.248u 0 20u 0) r=10u
+RSTEP step 0 1k
+
+.options klu
+.tran 0.5u 2050u
+
+.control
+save v(vdd) v(drdy) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xadc.out)
+run
+
+* READ CODES
+* Each code is read 3 us after the edge that ends its conversion.
+let codes = vector(4)
+let index = 0
+foreach moment 548e-6 1048e-6 1548e-6 2048e-6
+  meas tran supply find v(vdd) at=$moment
+  let value = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7 8 9
+    meas tran level find v(c$bit) at=$moment
+    if level > supply / 2
+      let value = value + weight
+    end
+    let weight = weight * 2
+  end
+  let codes[index] = value
+  let index = index + 1
+end
+
+* Across each threshold the code must rise by 4 LSB, whichever way the comparator decides.
+let step_high_lsb = codes[1] - codes[0]
+let step_low_lsb = codes[3] - codes[2]
+let step_error_lsb = abs(step_high_lsb - 4)
+if abs(step_low_lsb - 4) > step_error_lsb
+  let step_error_lsb = abs(step_low_lsb - 4)
+end
+let code_high_below = codes[0]
+let code_high_above = codes[1]
+let code_low_below = codes[2]
+let code_low_above = codes[3]
+echo "code_high_below = $&code_high_below"
+echo "code_high_above = $&code_high_above"
+echo "code_low_below = $&code_low_below"
+echo "code_low_above = $&code_low_above"
+echo "step_high_lsb = $&step_high_lsb"
+echo "step_low_lsb = $&step_low_lsb"
+echo "step_error_lsb = $&step_error_lsb"
+.endc
+.end

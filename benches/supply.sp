@@ -1,0 +1,95 @@
+Lodecyc supply current over one conversion at 2 kS/s, controller on kit standard cells
+.include $ROOT/lodecyc.spice
+.include $ROOT/build/ctrl/ctrl_gates.spice
+
+* SUPPLY AND REFERENCES
+VDD vdd 0 {vdd}
+VREFP refp_src 0 {vrefp}
+VREFN refn_src 0 {vrefn}
+VCM cm_src 0 {vcm}
+RREFP refp_src refp 100
+RREFN refn_src refn 100
+RCM cm_src cm 100
+
+* CLOCK AND RESET
+VCLK clk_src 0 pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
+RCLK clk_src clk 200
+VRST rst_src 0 pwl(0 0 50u 0 50.002u {vdd})
+RRST rst_src rst_n 200
+
+* INPUT
+* At VCM every decision is 0, so the replica below sees the same decisions as the converter.
+VIN in_src 0 {vcm}
+RIN in_src in 1k
+
+* CONVERTER
+Xadc vdd 0 in refp refn cm clk rst_n c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 drdy lodecyc
+CL9 c9 0 10f
+CL8 c8 0 10f
+CL7 c7 0 10f
+CL6 c6 0 10f
+CL5 c5 0 10f
+CL4 c4 0 10f
+CL3 c3 0 10f
+CL2 c2 0 10f
+CL1 c1 0 10f
+CL0 c0 0 10f
+CLD drdy 0 10f
+
+* CONTROLLER REPLICA
+* A second controller on its own supply gives the controller's share of the current.
+VDDR vddr 0 {vdd}
+VCMPH rcmph 0 0
+VCMPL rcmpl 0 {vdd}
+Xreplica vddr 0 clk rst_n rcmph rcmpl rps rp1 rp2 rp3 rp4 rup rdn
++ r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 rdrdy ctrl
+CRPS rps 0 15f $ estimate, phase generator input and wire
+CRP1 rp1 0 15f
+CRP2 rp2 0 15f
+CRP3 rp3 0 15f
+CRP4 rp4 0 15f
+CRUP rup 0 15f
+CRDN rdn 0 15f
+CR9 r9 0 10f
+CR8 r8 0 10f
+CR7 r7 0 10f
+CR6 r6 0 10f
+CR5 r5 0 10f
+CR4 r4 0 10f
+CR3 r3 0 10f
+CR2 r2 0 10f
+CR1 r1 0 10f
+CR0 r0 0 10f
+CRD rdrdy 0 10f
+
+* TIME STEP
+* Breakpoints every 4 ns for 250 ns after each CLK falling edge keep the step short through
+* the strobe. With longer steps ngspice can throw a regenerated StrongARM latch into its
+* other state long after it has decided, which a run with a 1 ns step does not show.
+VSTEP step 0 pwl(0 0 9.99u 0 10u 0 10.004u 1m 10.008u 0 10.012u 1m 10.016u 0 10.020u 1m 10.024u
++ 0 10.028u 1m 10.032u 0 10.036u 1m 10.040u 0 10.044u 1m 10.048u 0 10.052u 1m 10.056u 0 10.060u
++ 1m 10.064u 0 10.068u 1m 10.072u 0 10.076u 1m 10.080u 0 10.084u 1m 10.088u 0 10.092u 1m 10.096u
++ 0 10.100u 1m 10.104u 0 10.108u 1m 10.112u 0 10.116u 1m 10.120u 0 10.124u 1m 10.128u 0 10.132u
++ 1m 10.136u 0 10.140u 1m 10.144u 0 10.148u 1m 10.152u 0 10.156u 1m 10.160u 0 10.164u 1m 10.168u
++ 0 10.172u 1m 10.176u 0 10.180u 1m 10.184u 0 10.188u 1m 10.192u 0 10.196u 1m 10.200u 0 10.204u
++ 1m 10.208u 0 10.212u 1m 10.216u 0 10.220u 1m 10.224u 0 10.228u 1m 10.232u 0 10.236u 1m 10.240u
++ 0 10.244u 1m 10.248u 0 20u 0) r=10u
+RSTEP step 0 1k
+
+.options klu
+.tran 0.5u 560u
+
+.control
+save i(VDD) i(VDDR) v(drdy) v(c9)
+run
+meas tran idd_total avg i(VDD) from=55u to=555u
+meas tran idd_replica avg i(VDDR) from=55u to=555u
+meas tran code_msb find v(c9) at=558u
+let idd_ua = -idd_total * 1e6
+let idd_ctrl_ua = -idd_replica * 1e6
+let idd_analog_ua = idd_ua - idd_ctrl_ua
+echo "idd_ua = $&idd_ua"
+echo "idd_ctrl_ua = $&idd_ctrl_ua"
+echo "idd_analog_ua = $&idd_analog_ua"
+.endc
+.end

@@ -1,0 +1,21 @@
+.subckt ladder VREFP VREFN VSS VTH_H VTH_L
+
+* STRING OF EIGHT UNITS
+XR1 VREFP N1 VSS sky130_fd_pr__res_high_po w=0.35 l=540 $ 0.54 MOhm unit, string stays under 0.25 uA at low res
+XR2 N1 N2 VSS sky130_fd_pr__res_high_po w=0.35 l=540
+XR3 N2 VTH_H VSS sky130_fd_pr__res_high_po w=0.35 l=540
+XR4 VTH_H N4 VSS sky130_fd_pr__res_high_po w=0.35 l=540
+XR5 N4 VTH_L VSS sky130_fd_pr__res_high_po w=0.35 l=540
+XR6 VTH_L N6 VSS sky130_fd_pr__res_high_po w=0.35 l=540
+XR7 N6 N7 VSS sky130_fd_pr__res_high_po w=0.35 l=540
+XR8 N7 VREFN VSS sky130_fd_pr__res_high_po w=0.35 l=540
+
+* TAP HOLD
+XCH VTH_H VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1 pF even at low cap, so a kick moves the tap about 1 mV
+XCL VTH_L VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ same as XCH
+
+* WIRE LOADS
+CWH VTH_H VSS 10f $ estimate, route to both comparators
+CWL VTH_L VSS 10f $ estimate
+
+.ends ladder

@@ -1,0 +1,99 @@
+// Conversion sequencer and RSD correction of the Lodecyc cyclic converter.
+module lodecyc_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cmp_h,   // OUT above VCM + Vref/4
+  input  logic       cmp_l,   // OUT above VCM - Vref/4
+  output logic       p_s,
+  output logic       p1,
+  output logic       p2,
+  output logic       p3,
+  output logic       p4,
+  output logic       up,      // D = +1, CA bottom to VREFP in p2
+  output logic       dn,      // D = -1, CA bottom to VREFN in p2
+  output logic [9:0] code,
+  output logic       drdy
+);
+
+  localparam int Cycles     = 50;
+  localparam int TrackLast  = 12;
+  localparam int LastCycle  = Cycles - 1;
+
+  logic [5:0]         cycle;
+  logic [5:0]         cycle_next;
+  logic [1:0]         step_next;
+  logic signed [11:0] raw;
+  logic signed [11:0] raw_next;
+  logic signed [1:0]  decision;
+  logic               decide;
+
+  // SEQUENCE
+  assign cycle_next = (cycle == LastCycle) ? 6'd0 : cycle + 6'd1;
+  assign step_next  = 2'(cycle_next - 6'(TrackLast + 1));
+  assign decide     = p1;
+
+  // RSD DECISION
+  always_comb begin
+    if (cmp_h)       decision = 2'sd1;
+    else if (!cmp_l) decision = -2'sd1;
+    else             decision = 2'sd0;
+  end
+
+  // Each bit doubles the sum so far, which weighs D_k by 2^(10-k) after the tenth.
+  assign raw_next = (raw <<< 1) + 12'(decision);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cycle <= '0;
+      p_s   <= 1'b1;
+      p1    <= 1'b0;
+      p2    <= 1'b0;
+      p3    <= 1'b0;
+      p4    <= 1'b0;
+    end else begin
+      cycle <= cycle_next;
+      p_s   <= (cycle_next <= TrackLast);
+      p1    <= (cycle_next > TrackLast) && (step_next == 2'd0);
+      p2    <= (cycle_next > TrackLast) && (step_next == 2'd1);
+      p3    <= (cycle_next > TrackLast) && (step_next == 2'd2);
+      p4    <= (cycle_next > TrackLast) && (step_next == 2'd3);
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      raw  <= '0;
+      up   <= 1'b0;
+      dn   <= 1'b0;
+      code <= '0;
+      drdy <= 1'b0;
+    end else begin
+      drdy <= 1'b0;
+      if (p_s) begin
+        raw <= '0;
+        up  <= 1'b0;
+        dn  <= 1'b0;
+      end else if (decide) begin
+        raw <= raw_next;
+        up  <= (decision == 2'sd1);
+        dn  <= (decision == -2'sd1);
+        if (cycle == LastCycle) begin
+          code <= to_code(raw_next);
+          drdy <= 1'b1;
+        end
+      end
+    end
+  end
+
+  // CORRECTION
+  // The sum spans -1023 to +1023 in half-LSB steps. The clamp keeps a code
+  // that an upset register could push past the ends from wrapping.
+  function automatic logic [9:0] to_code(input logic signed [11:0] sum);
+    logic signed [12:0] shifted;
+    shifted = (13'(sum) + 13'sd1024) >>> 1;
+    if (shifted < 0)         return 10'd0;
+    else if (shifted > 1023) return 10'd1023;
+    else                     return shifted[9:0];
+  endfunction
+
+endmodule

@@ -1,0 +1,35 @@
+# Design notes
+
+These notes keep each design failure met while building the converter, with its cause and its fix. Figures are from schematic runs at the corner named.
+
+## Stage
+
+- **Mirror ratios set by width came out high.** A tail and a sink made by widening one device carried 0.49 and 1.13 uA instead of 0.4 and 0.9 uA, because the edge of a wide device in weak inversion does not scale with its width. The tail and sink are now 8 and 18 repeated copies of the bias unit.
+- **Loop gain read 51 dB in every phase.** Off-switch and junction leakage at X (including the simulator's default junction conductance of 1e-12 S) make the capacitor divider resistive below a few hertz. The loop bench now takes the DC loop gain as the OTA gain at 0.1 Hz times the feedback factor at 1 kHz, and the phase margin from the full two-injection result.
+- **Open-loop gain only 84 dB.** The NMOS output resistance in weak inversion is poor with L = 2 on the input pair and L = 4 on the sink. The input pair went to L = 4, the bias units to L = 8 and the second stage to L = 2, which gives about 92 dB.
+- **Switches larger than needed.** At 10 kOhm at ss_cold they added injection and leakage for nothing. They were halved, to 22 kOhm at ss_cold.
+- **OTA unity-gain frequency below its 0.5 MHz target.** The input pair's weak-inversion slope (n about 1.6, gm/Id about 24 /V) gives 0.46 to 0.58 MHz across the corners with a 0.4 uA tail and 1.5 pF. Settling and slew still meet their targets (φ2 is 40 uV short of its final value at 9 us at ss_cold, against 98 uV allowed), so the budgeted current was kept. This is a target of the plan rather than a row of the specification.
+
+## Bias, ladder and comparator
+
+- **Bias core started without its start-up device.** With the 8:1 ratio, leakage alone pulled the core out of its zero state at some corners, so a missing start-up device could not be caught. A low-threshold NMOS held off across the diode (XMHOLD) and 200 fF from VP to VDD keep the stuck core at about 2 pA.
+- **Start-up leakage too high.** The first START pull-up leaked 49 nA at ff_hot. A high-threshold PMOS of 0.42/1 brought the bias supply current at ff_hot from 241 to 192 nA.
+- **Model check failure at ss.** pfet_01v8_hvt at L = 0.5 stops ngspice with a fatal model parameter check at ss, so L = 1 is used.
+- **False comparator offset.** The default time step across the strobe edge let the latch resolve the wrong way and showed an offset of −33 mV. The trip bench limits the step to 100 ps, which agrees with a 20 ps reference.
+- **Trip bench too slow.** A staircase of strobes took 94 to 117 s. A bisection with single-strobe runs, starting from a known Q, takes 22 s.
+
+## Phase generator
+
+- **Lag and gap hardly moved with stack length.** Two to four long devices in series with 18 to 32 fF of MIM barely changed the delay, because the ramp node was dumping its charge into the channels' own capacitance. One device of L = 15 with a larger MIM is used instead, which also spreads less over the corners (about 2.4 times from ff_hot to ss_cold).
+- **Operating point failed at ss.** nfet_01v8 at W = 0.42 and L = 20 fails the ss model's own parameter check (Pclm is not positive), and every node came out NaN. Every long device is L = 15.
+- **Slow ramps integrated wrongly.** With the default tolerances and a 10 ns step, identical strobes came out at 95.6 and 103.9 ns. The timing bench sets reltol to 1e-4, checked against a run with a 2 ns step.
+- **CA sampled OUT while the loop was open.** At the end of phases 1 and 3, a_top_cm and h_top_x opened together, so OUT moved (by about 2 mV at tt) while CA was still taking its sample. The drives to X now open from a middle enable, about 9 ns after the drives to VCM at tt and 6 ns at ff_hot, so every sample is fixed while the loop around the OTA is closed. The lag of the bottom drives grew to 60 fF to keep them at least 5 ns behind.
+
+## Converter and controller
+
+- **Codes read one conversion late.** The convert bench read its codes 500 us after reset instead of after the first conversion that follows the 50 us reset. The read times now follow the reset.
+- **Gate-level controller too slow.** With a print step of 20 ns, ngspice limited its time step to it, and 560 us of the standard-cell controller took ten minutes. A print step of 0.5 to 1 us lets the step follow the edges, and the same run takes one minute. The converter decks also use the KLU solver, which is about 20% faster there.
+- **A decided StrongARM flipped late in its strobe.** In the first converter runs the high comparator saw OUT 100 mV above its threshold, decided correctly within 5 ns, and then flipped about 85 ns later with the strobe still high. That bit then took D = 0 where D = +1 was due, and the residue ran past Vref. The same run with a 1 ns step limit holds the decision, so the flip is a product of the long time steps that ngspice takes once the latch has settled, and was also seen with the Gear method. The converter decks place breakpoints every 4 ns for 250 ns after each CLK falling edge, which holds the decision at a cost of a few seconds a conversion. Codes that had been off by up to 3 LSB at 1.2 V then came out at 897 against 897 expected from the offset.
+- **Block benches fed the stage from an ideal 50 nA.** The loop and switch benches drove IBIAS from a fixed current, so their figures did not follow the bias over corners and temperature. Both now use the bias block on its own supply.
+- **Phase-1 and phase-3 samples differ by more than 50 uV.** OUT just before the end of phase 1 and of phase 3 of the same bit differs by 112 to 260 uV at tt, where the design review expected the strobe kick to be the only difference. The kick itself is recovered to within 18 uV before CA takes its sample at every corner. The rest comes from the restore by CH, whose island in phase 3 takes the injection left on X by the switches that open at the end of phase 2, while in phase 1 it follows phase 4. About 150 uV of the difference changes from bit to bit and the rest is constant, so most of it enters the conversion as offset. The sample_match row is missed and stands in the pending list with this figure.
+- **Icarus limits in the controller test.** Icarus rejects unpacked structures, and a wait on a DRDY edge missed the edge that comes in the same time step as the last φ1. The test uses plain arrays and waits on the level.
