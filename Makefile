@@ -2,9 +2,9 @@ SC_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 BUILD    := build/ctrl
 RTL      := rtl/lodecyc_ctrl.sv
 
-.PHONY: all ctrl test check clean
+.PHONY: all ctrl benches test check clean
 
-all: ctrl
+all: ctrl benches
 
 ctrl: $(BUILD)/ctrl_cosim.vvp $(BUILD)/ctrl_gates.spice
 
@@ -21,17 +21,23 @@ $(BUILD)/ctrl_gates.v: scripts/synth_ctrl.ys $(RTL) $(BUILD)/liberty.lib
 $(BUILD)/ctrl_gates.spice: $(BUILD)/ctrl_gates.v scripts/gates_to_spice.py
 	python3 scripts/gates_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
 
-$(BUILD):
+$(BUILD) build/benches:
 	mkdir -p $@
 
+# BENCH INPUTS
+benches: build/benches/strobe_steps.spice
+
+build/benches/strobe_steps.spice: scripts/strobe_steps.py | build/benches
+	python3 scripts/strobe_steps.py $@
+
 # TESTS
-test: ctrl
+test: all
 	iverilog -g2012 -o $(BUILD)/ctrl_correction_tb.vvp tests/ctrl_correction_tb.sv $(RTL)
 	vvp -n $(BUILD)/ctrl_correction_tb.vvp
 
 # Every configuration in signoff/ runs whole, then the open items are printed.
 check: test
-	status=0; \
+	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \

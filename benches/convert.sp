@@ -40,18 +40,10 @@ CL0 c0 0 10f
 CLD drdy 0 10f
 
 * TIME STEP
-* Breakpoints every 4 ns for 250 ns after each CLK falling edge keep the step short through
-* the strobe. With longer steps ngspice can throw a regenerated StrongARM latch into its
-* other state long after it has decided, which a run with a 1 ns step does not show.
-VSTEP step 0 pwl(0 0 9.99u 0 10u 0 10.004u 1m 10.008u 0 10.012u 1m 10.016u 0 10.020u 1m 10.024u
-+ 0 10.028u 1m 10.032u 0 10.036u 1m 10.040u 0 10.044u 1m 10.048u 0 10.052u 1m 10.056u 0 10.060u
-+ 1m 10.064u 0 10.068u 1m 10.072u 0 10.076u 1m 10.080u 0 10.084u 1m 10.088u 0 10.092u 1m 10.096u
-+ 0 10.100u 1m 10.104u 0 10.108u 1m 10.112u 0 10.116u 1m 10.120u 0 10.124u 1m 10.128u 0 10.132u
-+ 1m 10.136u 0 10.140u 1m 10.144u 0 10.148u 1m 10.152u 0 10.156u 1m 10.160u 0 10.164u 1m 10.168u
-+ 0 10.172u 1m 10.176u 0 10.180u 1m 10.184u 0 10.188u 1m 10.192u 0 10.196u 1m 10.200u 0 10.204u
-+ 1m 10.208u 0 10.212u 1m 10.216u 0 10.220u 1m 10.224u 0 10.228u 1m 10.232u 0 10.236u 1m 10.240u
-+ 0 10.244u 1m 10.248u 0 20u 0) r=10u
-RSTEP step 0 1k
+* Breakpoints every 4 ns for 250 ns after each strobe keep the step short while the
+* comparators decide. With longer steps ngspice can throw a regenerated StrongARM latch
+* into its other state long after it has decided, which a run with a 1 ns step does not show.
+.include $ROOT/build/benches/strobe_steps.spice
 
 .options klu
 .tran 0.5u 1550u
