@@ -40,8 +40,8 @@ CL0 c0 0 10f
 CLD drdy 0 10f
 
 * TIME STEP
-* Breakpoints every 4 ns for 250 ns after each strobe keep the step short while the
-* comparators decide. With longer steps ngspice can throw a regenerated StrongARM latch
+* Breakpoints every 4 ns for 250 ns after each CLK falling edge keep the step short while
+* the comparators decide. With longer steps ngspice can throw a regenerated StrongARM latch
 * into its other state long after it has decided, which a run with a 1 ns step does not show.
 .include $ROOT/build/benches/strobe_steps.spice
 

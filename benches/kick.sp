@@ -12,7 +12,6 @@ RREFN refn_src refn 100
 RCM cm_src cm 100
 
 * CLOCK AND RESET
-* Reset ends at 50 us, and phase 1 of bit k ends at 185 + 40 (k - 1) us.
 VCLK clk_src 0 pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
 RCLK clk_src clk 200
 VRST rst_src 0 pwl(0 0 50u 0 50.002u {vdd})
@@ -26,8 +25,8 @@ RIN in_src in 1k
 Xadc vdd 0 in refp refn cm clk rst_n c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 drdy lodecyc
 
 * TIME STEP
-* Breakpoints every 4 ns for 250 ns after each strobe keep the step short while the
-* comparators decide. With longer steps ngspice can throw a regenerated StrongARM latch
+* Breakpoints every 4 ns for 250 ns after each CLK falling edge keep the step short while
+* the comparators decide. With longer steps ngspice can throw a regenerated StrongARM latch
 * into its other state long after it has decided, which a run with a 1 ns step does not show.
 .include $ROOT/build/benches/strobe_steps.spice
 
@@ -35,21 +34,25 @@ Xadc vdd 0 in refp refn cm clk rst_n c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 drdy lodecyc
 .tran 0.2u 350u
 
 .control
-save v(xadc.out)
+save v(vdd) v(xadc.out) v(xadc.p1)
 run
 
 * CA SAMPLES
 * CA holds OUT against VCM until a_top_cm opens at the end of phases 1 and 3, so OUT is read
 * 0.1 us before those edges. The kick residual compares OUT 0.1 us before the strobe, which
-* comes 5 us into phase 1, with OUT 0.1 us before the end of phase 1.
+* comes 5 us into phase 1, with OUT 0.1 us before the end of phase 1. Each bit is found from
+* its own rise of P1, because the first conversion has been seen to start one cycle early.
+meas tran supply find v(vdd) at=100u
+let half = supply / 2
 let difference_worst = 0
 let difference_low = 1e9
 let difference_high = -1e9
 let kick_worst = 0
-foreach bit 0 1 2 3
-  let before_strobe = 179.9e-6 + 40e-6 * $bit
-  let before_edge1 = 184.9e-6 + 40e-6 * $bit
-  let before_edge3 = 204.9e-6 + 40e-6 * $bit
+foreach bit 1 2 3 4
+  meas tran phase1 when v(xadc.p1)=$&half rise=$bit
+  let before_strobe = phase1 + 4.9e-6
+  let before_edge1 = phase1 + 9.9e-6
+  let before_edge3 = phase1 + 29.9e-6
   meas tran settled find v(xadc.out) at=$&before_strobe
   meas tran sample1 find v(xadc.out) at=$&before_edge1
   meas tran sample3 find v(xadc.out) at=$&before_edge3

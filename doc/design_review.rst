@@ -16,12 +16,12 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - A strobe that ends on the edge that opens a_top_cm puts the StrongARM reset kick (1 to 2 mV on OUT) on the φ1 sample of CA but not on the φ3 sample, so the swap does not cancel it. A behavioural run gave a span of 771 and an INL of 1.05 LSB.
      - major
      - STROBE is a pulse of about 100 ns from the CLK falling edge in φ1, and an SR latch holds the decision, so OUT recovers for 5 us before the sample.
-     - The timing bench holds the strobe width and checks that strobes come in φ1 only. The kick bench compares OUT where CA takes its φ1 and φ3 samples over the first four bits (project row sample_match, at most 50 uV). The kick is recovered to within 18 uV at every corner, but the two samples still differ by up to 260 uV at tt for another cause (see the design notes), so the row is missed and pending. The steps bench converts VCM ± Vref/4 ± 2 LSB and holds each step to 4 ± 1 codes (project row threshold_steps).
+     - The timing bench holds the strobe width and checks that strobes come in φ1 only. The kick bench compares OUT where CA takes its φ1 and φ3 samples over the first four bits (project row sample_match, at most 50 uV). The kick is recovered to within 40 uV, but the two samples still differ by 110 to 244 uV for another cause (see the design notes), so the row is missed and pending. The steps bench converts VCM ± Vref/4 ± 2 LSB and holds each step to 4 ± 1 codes (project row threshold_steps).
    * - 2
      - X is not a port, and in φ4 it touches only capacitor plates, a gate and open switches. An operating point sets X by leakage, OUT sits at a rail, and the AC analysis linearises a saturated OTA.
      - major
      - sc_stage brings out X and XIN, joined in the top level. The loop bench breaks the loop there, gives XIN its DC through a large inductor from OUT, and checks the operating point before it prints.
-     - The loop bench prints no figure when X or OUT is off its level. A run at ss_cold without the DC path printed no figure. That run is not yet kept as a test case and stands in the pending list.
+     - The loop bench prints no figure when X or OUT is off its level. The planted fault loop_no_dc_path (tests/faults/loop_no_dc_path.patch) removes the DC path, and the loop_gain row must then fail at every corner.
    * - 3
      - Loop gain checked at one output level misses an OTA of 80 dB at 0.9 V and 60 dB at 0.5 and 1.3 V, whose INL is 1.36 LSB.
      - major

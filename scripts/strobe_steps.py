@@ -1,25 +1,19 @@
 #!/usr/bin/env python3
 import argparse
 
-# Reset in the converter decks ends at 50 us, and bit k strobes at 180 + 40 (k - 1) us.
-FIRST_STROBE_US = 180.0
-BIT_US = 40.0
-BITS = 10
-CONVERSION_US = 500.0
+# The strobe follows the CLK falling edge in phase 1. Every falling edge of the 100 kHz bench
+# clock gets a window, so the steps do not depend on which cycle a conversion starts in.
+FIRST_FALL_US = 10.0
+PERIOD_US = 10.0
 WINDOW_NS = 250
 SPACING_NS = 4
 
 
-# The waveform repeats from the first strobe, one conversion later each time.
 def corners():
     points = [(0.0, 0)]
-    for bit in range(BITS):
-        start = FIRST_STROBE_US + BIT_US * bit
-        if bit > 0:
-            points.append((start - 0.01, 0))
-        for step in range(WINDOW_NS // SPACING_NS + 1):
-            points.append((start + step * SPACING_NS * 1e-3, step % 2))
-    points.append((FIRST_STROBE_US + CONVERSION_US, 0))
+    for step in range(WINDOW_NS // SPACING_NS + 1):
+        points.append((FIRST_FALL_US + step * SPACING_NS * 1e-3, step % 2))
+    points.append((FIRST_FALL_US + PERIOD_US, 0))
     return points
 
 
@@ -36,7 +30,7 @@ def main():
             lines.append(line)
             line = "+"
         line += " " + word if line != "Vstep step 0 pwl(" else word
-    lines.append(line + f") r={FIRST_STROBE_US:.3f}u")
+    lines.append(line + f") r={FIRST_FALL_US:.3f}u")
     lines += ["Rstep step 0 1k", ""]
     with open(args.output, "w") as handle:
         handle.write("\n".join(lines))
