@@ -25,15 +25,16 @@ One switched-capacitor stage resolves 1.5 bits per clock-phase group, and the co
 
 ## Results
 
-The figures below come from `signoff run signoff/lodecyc.toml`, the run that `make check` makes, on schematics with estimated wire loads. None comes from an extracted layout or from the model yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every run writes the full table to `build/signoff/lodecyc/spec/table.md`, and `signoff/pending` lists what is not met or not built.
+The figures below come from one run of `.ci/run` on a clean clone, which runs `signoff run signoff/lodecyc.toml`, on schematics with estimated wire loads. None comes from an extracted layout or from the model yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every run writes the full table to `build/signoff/lodecyc/spec/table.md`, and `signoff/pending` lists what is not met or not built.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Codes of 0.6, 0.9 and 1.2 V | 129, 513, 897 | 129, 513, 897 | 129, 513, 896 | | convert |
-| Span, code of 1.2 V less code of 0.6 V | 768 LSB | 768 LSB | 767 LSB | 766 to 770 | convert |
+| Codes of 0.6, 0.9 and 1.2 V | 129, 513, 897 | 129, 513, 897 | 129, 513, 897 | | convert |
+| Span, code of 1.2 V less code of 0.6 V | 768 LSB | 768 LSB | 768 LSB | 766 to 770 | convert |
 | Span over five mismatch draws | 768 LSB in all | | | 766 to 770 | convert |
-| Largest code error against the code of 0.9 V | 0 LSB | 0 LSB | 1 LSB | at most 4 | convert |
+| Largest code error against the code of 0.9 V | 0 LSB | 0 LSB | 0 LSB | at most 4 | convert |
 | Offset, code of 0.9 V less 512 | +1 LSB | +1 LSB | +1 LSB | reported | convert |
+| Offset over five mismatch draws | −15 to −1 LSB | | | reported | convert |
 | Supply current at 2 kS/s | 1.56 uA | | | at most 3 uA | supply |
 | Loop gain in the doubling phase, 0 and 70 C | 85.3 dB | 82.1 dB | 86.5 dB | at least 70 dB | loop |
 | Phase margin in the doubling phase, 0 and 70 C | 76.8 deg | 77.4 deg | 76.2 deg | at least 55 deg | loop |
@@ -42,9 +43,11 @@ The figures below come from `signoff run signoff/lodecyc.toml`, the run that `ma
 | Switch resistance, 0.5 to 1.3 V | | 21.6 kOhm | | at most 50 kOhm (own) | switch |
 | Comparator trip error, five draws | 11.3 mV | 10.7 mV | 12.2 mV | at most 60 mV (own) | trip |
 | Non-overlap of the phases | 21.9 ns | 37.1 ns | 15.9 ns | 10 to 50 ns (own) | timing |
-| Phase 1 against phase 3 sample of OUT | 260 uV | 144 uV | 268 uV | at most 50 uV (own, missed) | kick |
+| Lead of the drives to VCM over the drives to X | 8.9 ns | 16.1 ns | 6.1 ns | at least 5 ns (own) | timing |
+| Code step across each threshold, 2 LSB either side | 4 and 5 | 4 and 4 | 4 and 4 | 4 ± 1 (own) | steps |
+| Phase 1 against phase 3 sample of OUT | 140 uV | 67 uV | 244 uV | at most 50 uV (own, missed) | kick |
 
-The controller takes 0.05 uA of the supply current, taken from a replica on its own supply in the same run. Each bench at every corner runs the whole converter or the block on transistors, with the controller cosimulated from its RTL, except the supply bench, which runs the controller as kit standard cells.
+The controller takes 0.05 uA of the supply current, measured on a replica on its own supply in the same run. Each bench at every corner runs the whole converter or the block on transistors, with the controller cosimulated from its RTL, except the supply bench, which runs the controller as kit standard cells.
 
 ## Use
 
