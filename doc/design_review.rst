@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - A strobe that ends on the edge that opens a_top_cm puts the StrongARM reset kick (1 to 2 mV on OUT) on the φ1 sample of CA but not on the φ3 sample, so the swap does not cancel it. A behavioural run gave a span of 771 and an INL of 1.05 LSB.
      - major
      - STROBE is a pulse of about 100 ns from the CLK falling edge in φ1, and an SR latch holds the decision, so OUT recovers for 5 us before the sample.
-     - The timing bench holds the strobe width and checks that strobes come in φ1 only. The kick bench compares OUT where CA takes its φ1 and φ3 samples over the first four bits (project row sample_match, at most 50 uV). The kick is recovered to within 40 uV, but the two samples still differ by 110 to 244 uV for another cause (see the design notes), so the row is missed and pending. The steps bench converts VCM ± Vref/4 ± 2 LSB and holds each step to 4 ± 1 codes (project row threshold_steps).
+     - The timing bench holds the strobe width and checks that strobes come in φ1 only. The kick bench compares OUT where CA takes its φ1 and φ3 samples over the first four bits (project row sample_match, at most 50 uV). The kick is recovered to within 40 uV, but the two samples still differ by 15 to 244 uV over the corners for another cause (see the design notes), so the row is missed and pending. The steps bench converts VCM ± Vref/4 ± 2 LSB and holds each step to 4 ± 1 codes (project row threshold_steps).
    * - 2
      - X is not a port, and in φ4 it touches only capacitor plates, a gate and open switches. An operating point sets X by leakage, OUT sits at a rail, and the AC analysis linearises a saturated OTA.
      - major
@@ -61,7 +61,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - The supply bench runs about 2,800 standard-cell transistors beside the analog ones, and nothing bounded its run time.
      - minor
      - One cosimulated conversion takes under a minute of one core. The supply bench averages one conversion after a short reset and has its own time limit.
-     - The supply bench's minutes in the configuration. Every bench has its minutes set.
+     - The supply bench's minutes in the configuration. Every bench has its minutes set, and `make check` prints each bench run's time. One cosimulated conversion takes 95 s of one core, so the minute is not met and stands in the pending list.
    * - 11
      - The Redundancy budget gives the comparator, ladder and kickback 60 mV, while the Comparators budget allows 75 mV. A comparator 75 mV high with a stage at its 40 mV puts the upper threshold 215 mV above the residue, and a residue of 210 mV then doubles past Vref, an error of about 13 LSB.
      - major
