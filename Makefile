@@ -2,7 +2,7 @@ SC_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 BUILD    := build/ctrl
 RTL      := rtl/lodecyc_ctrl.sv
 
-.PHONY: all ctrl benches test check clean
+.PHONY: all ctrl benches convert crossings sweep test check clean
 
 all: ctrl benches
 
@@ -30,10 +30,26 @@ benches: build/benches/strobe_steps.spice
 build/benches/strobe_steps.spice: scripts/strobe_steps.py | build/benches
 	python3 scripts/strobe_steps.py $@
 
+# ONE CONVERSION
+# make convert VIN=0.73 converts one level on transistors at tt.
+convert: ctrl benches
+	@python3 scripts/convert.py "$(VIN)"
+
+# RECORDS
+# Runs outside CI whose results are committed, failures too.
+crossings: all
+	python3 scripts/crossings.py
+
+sweep: all
+	python3 scripts/sweep.py
+
 # TESTS
 test: all
 	iverilog -g2012 -o $(BUILD)/ctrl_correction_tb.vvp tests/ctrl_correction_tb.sv $(RTL)
 	vvp -n $(BUILD)/ctrl_correction_tb.vvp
+	python3 tests/test_convert.py
+	python3 tests/test_couplings.py
+	tests/convert_target.sh
 
 # Every configuration in signoff/ runs whole, then the open items are printed.
 check: test

@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+
+CELL = "sc_stage"
+TOP_PLATES = {"X": None, "A_TOP": "A_BOT", "B_TOP": "B_BOT", "H_TOP": "H_BOT"}
+BOTTOM_PLATES = ["A_BOT", "B_BOT", "H_BOT"]
+REFERENCE_DRIVES = {"refp": "A_BOT_REFP", "refn": "A_BOT_REFN", "cm": "A_BOT_CM"}
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?$")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def farads(text):
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise NetlistError(f"capacitor value '{text}' is not a number")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_capacitors(text, cell=CELL):
+    """Capacitors of the cell's subcircuit, as (net, net, farads) with nets in capitals."""
+    inside = False
+    found = False
+    capacitors = []
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise NetlistError("subcircuit without a name")
+            inside = words[1].lower() == cell
+            found = found or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if keyword.startswith("c"):
+            if len(words) != 4:
+                raise NetlistError(f"capacitor line '{line}' does not have two nets and a value")
+            value = farads(words[3])
+            capacitors.append((words[1].upper(), words[2].upper(), value))
+    if not found:
+        raise NetlistError(f"no subcircuit {cell} in the netlist")
+    return capacitors
+
+
+def between(capacitors, net, others):
+    total = 0.0
+    for first, second, value in capacitors:
+        if (first == net and second in others) or (second == net and first in others):
+            total += value
+    return total
+
+
+def figures(capacitors):
+    touched = {net for first, second, _ in capacitors for net in (first, second)}
+    needed = list(TOP_PLATES) + BOTTOM_PLATES + ["OUT"] + list(REFERENCE_DRIVES.values())
+    missing = [net for net in needed if net not in touched]
+    if missing:
+        raise NetlistError("no parasitic capacitor on " + ", ".join(missing)
+                           + ", so the netlist is not an extraction of the drawn stage")
+
+    result = {}
+    worst = 0.0
+    for top, own in TOP_PLATES.items():
+        others = {"OUT"} | {plate for plate in BOTTOM_PLATES if plate != own}
+        coupling = between(capacitors, top, others) * 1e15
+        result[f"coupling_{top.lower()}_ff"] = coupling
+        worst = max(worst, coupling)
+    result["coupling_top_max_ff"] = worst
+
+    worst = 0.0
+    for name, drive in REFERENCE_DRIVES.items():
+        coupling = between(capacitors, drive, {"A_TOP"}) * 1e15
+        result[f"coupling_{name}_a_top_ff"] = coupling
+        worst = max(worst, coupling)
+    result["coupling_reference_max_ff"] = worst
+
+    result["x_total_ff"] = sum(value for first, second, value in capacitors
+                               if "X" in (first, second)) * 1e15
+    result["x_to_vss_ff"] = between(capacitors, "X", {"VSS"}) * 1e15
+    return result
+
+
+def main():
+    path = os.environ.get("SIGNOFF_NETLIST") or (sys.argv[1] if len(sys.argv) > 1 else "")
+    if not path:
+        print("error: no netlist named (SIGNOFF_NETLIST or an argument)", file=sys.stderr)
+        return 2
+    try:
+        with open(path) as handle:
+            capacitors = read_capacitors(handle.read())
+        values = figures(capacitors)
+    except (OSError, NetlistError) as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
