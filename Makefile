@@ -2,9 +2,9 @@ SC_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 BUILD    := build/ctrl
 RTL      := rtl/lodecyc_ctrl.sv
 
-.PHONY: all ctrl benches test check clean
+.PHONY: all ctrl benches layout layout_png test check clean
 
-all: ctrl benches
+all: ctrl benches layout
 
 ctrl: $(BUILD)/ctrl_cosim.vvp $(BUILD)/ctrl_gates.spice
 
@@ -29,6 +29,22 @@ benches: build/benches/strobe_steps.spice
 
 build/benches/strobe_steps.spice: scripts/strobe_steps.py | build/benches
 	python3 scripts/strobe_steps.py $@
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/sc_stage.gds
+
+build/layout/sc_stage.gds: layout/sc_stage.tcl
+	mkdir -p build/layout && rm -f $@
+	cd build/layout && SC_STAGE_GDS=sc_stage.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/sc_stage.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	test -s $@
+
+layout_png: doc/sc_stage_layout.png
+
+doc/sc_stage_layout.png: build/layout/sc_stage.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # TESTS
 test: all

@@ -101,17 +101,4 @@ XSBBOUT B_BOT OUT B_BOT_OUT VDD VSS sc_stage_switch
 XSBBCM B_BOT VCM B_BOT_CM VDD VSS sc_stage_switch
 XSHBIN H_BOT VIN H_BOT_IN VDD VSS sc_stage_switch
 XSHBOUT H_BOT OUT H_BOT_OUT VDD VSS sc_stage_switch
-
-* WIRE LOADS
-* The MIM model has no bottom-plate parasitic, so the bottom-plate estimates carry it.
-CWX X VSS 15f $ estimate, X routing to four switches and the pin
-CWXIN XIN VSS 5f $ estimate
-CWOUT OUT VSS 30f $ estimate, OUT routing across the array
-CWSTAGE1 STAGE1 VSS 5f $ estimate
-CWABOT A_BOT VSS 10f $ estimate, two metal3 bottom plates and routing
-CWBBOT B_BOT VSS 10f $ estimate, two metal3 bottom plates and routing
-CWHBOT H_BOT VSS 10f $ estimate, two metal3 bottom plates and routing
-CWATOP A_TOP VSS 3f $ estimate
-CWBTOP B_TOP VSS 3f $ estimate
-CWHTOP H_TOP VSS 3f $ estimate
 .ends sc_stage
