@@ -1,6 +1,3 @@
-# Run with: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sc_stage.tcl
-# The GDS goes to $SC_STAGE_GDS, or to build/layout/sc_stage.gds.
-
 # SWITCH SIZES
 # Each transmission gate: pass devices, then the local inverter that makes OFF from ON.
 set switch_nmos {sky130_fd_pr__nfet_01v8_lvt w 0.5 l 0.15}
@@ -23,12 +20,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc rects {layer list} {
-    foreach {x1 y1 x2 y2} $list {rect $layer $x1 $y1 $x2 $y2}
-}
-
-# Square via centered on (x, y), with both metals drawn around it
-proc via {kind x y {count 1}} {
+# Single via centered on (x, y), with both metals drawn around it
+proc via {kind x y} {
     switch $kind {
         mcon {set size 0.17; set lower li; set upper m1; set lower_edge 0.0; set upper_edge 0.06}
         via1 {set size 0.26; set lower m1; set upper m2; set lower_edge 0.06; set upper_edge 0.06}
@@ -36,8 +29,7 @@ proc via {kind x y {count 1}} {
         via3 {set size 0.32; set lower m3; set upper m4; set lower_edge 0.09; set upper_edge 0.09}
         via4 {set size 1.18; set lower m4; set upper m5; set lower_edge 0.0; set upper_edge 0.21}
     }
-    set pitch [expr {$size + 0.2}]
-    set half [expr {($size + ($count - 1) * $pitch) / 2.0}]
+    set half [expr {$size / 2.0}]
     set x1 [expr {$x - $half}]
     set y1 [expr {$y - $half}]
     set x2 [expr {$x + $half}]
@@ -94,10 +86,8 @@ proc param {spec key} {
 }
 
 # SWITCH CELL
-# Pass devices at x_pass with the plate rail (m2) left of them and the far rail
-# right of them; the inverter sits right of the far rail, flipped so that its
-# drain faces the pass devices. ON enters from below, OFF reaches the PMOS gate
-# from above.
+# The plate rail runs left of the pass devices and the far rail right of them.
+# The inverter is flipped so that its drain faces the pass devices.
 set pass_n_w [param $switch_nmos w]
 set pass_p_w [param $switch_pmos w]
 set gate_n [expr {max($pass_n_w, [param $inverter_nmos w]) / 2.0 + 0.275}]
@@ -110,13 +100,13 @@ set contact_p [expr {[param $switch_pmos l] / 2.0 + 0.145}]
 set contact_i [expr {[param $inverter_nmos l] / 2.0 + 0.145}]
 
 set x_pass 2.0
-set x_inv [expr {$x_pass + 3.0}]
+set x_inv [expr {$x_pass + 4.2}]
 set y_n [expr {max(2.5, 1.975 + $gate_n)}]
 set ring_n_top [expr {$y_n + $gate_n + 1.0}]
 set ring_p_bottom [expr {$ring_n_top + 1.2}]
 set y_p [expr {$ring_p_bottom + 1.0 + $gate_p}]
 set ring_p_top [expr {$y_p + $gate_p + 1.2}]
-set switch_pitch 7.0
+set switch_pitch 7.5
 set rail_plate [expr {$x_pass - 1.2}]
 set rail_far [expr {$x_pass + 1.2}]
 
@@ -148,6 +138,7 @@ proc switch_cell {} {
     # ON: pass NMOS gate, inverter gates, and down to the cell edge
     set bar_top [expr {$y_n - $gate_n}]
     rect m1 [expr {$x_pass - 0.145}] [expr {$bar_top - 0.3}] [expr {$x_inv + 0.145}] $bar_top
+    rect m1 [expr {$x_inv - 0.115}] [expr {$bar_top - 0.3}] [expr {$x_inv + 0.115}] [expr {$y_n - $gate_ni + 0.115}]
     rect m1 [expr {$x_pass - 0.15}] 0 [expr {$x_pass + 0.15}] $bar_top
     rect m1 [expr {$x_inv - 0.115}] [expr {$y_n + $gate_ni - 0.115}] [expr {$x_inv + 0.115}] [expr {$y_p - $gate_pi + 0.115}]
 
@@ -438,14 +429,14 @@ proc bottom_plate_routing {} {
 
 # SWITCH ROW AND ITS NETS
 proc switch_row {} {
-    global switches row_bottom y_n y_p ring_n_top ring_p_bottom ring_p_top switch_pitch x_pass
+    global switches row_bottom y_n y_p ring_n_top ring_p_bottom ring_p_top switch_pitch x_pass x_inv
     global out_bus vcm_bus x_bus top_turn top_down bottom_lane vdd_trunk vss_trunk vcm_column x_column
     global cell_width out_down lane_width
     foreach {name index drive} $switches {
         place sc_stage_switch $name [slice_x $index] $row_bottom
     }
     set left [expr {[slice_x 0] - 0.8}]
-    set right [expr {[slice_x 14] + $switch_pitch - 0.6}]
+    set right [expr {[slice_x 14] + $x_inv + 1.2}]
     box values ${left}um [expr {$row_bottom + 0.5}]um ${right}um [expr {$row_bottom + $ring_n_top}]um
     sky130::subconn_guard_draw
     box values ${left}um [expr {$row_bottom + $ring_p_bottom}]um ${right}um [expr {$row_bottom + $ring_p_top}]um

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Coupling capacitances of the drawn stage, read from its extracted netlist."""
-
 import os
 import sys
 from collections import defaultdict
