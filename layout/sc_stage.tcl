@@ -178,8 +178,6 @@ set array_bottom 34.0
 set unit 15.8
 set unit_half_x 8.83             ;# metal3 of a unit, bottom-plate contact included
 set unit_half_y 8.1
-set capm_left -8.63
-set capm_right 7.17
 set top_metal_right 6.975
 set strip_left 8.33
 set column_pitch [expr {2 * $unit_half_x + 4.0}]
@@ -234,23 +232,23 @@ set top_down(B_TOP) 13.8
 set top_down(H_TOP) 17.8
 set lane_width 1.2
 
-# H2 channel between rows 1 and 2, from the metal3 edge of row 1
-set channel [expr {$cy(1) + $unit_half_y}]
+# Top-plate channel between rows 1 and 2, from the metal3 edge of row 1
+set top_channel [expr {$cy(1) + $unit_half_y}]
 set fence_inner 1.2
 set fence_outer 2.2
-set lower_pad [list [expr {$channel + 2.8}] [expr {$channel + 5.0}]]
-set top_lane(H_TOP) [list [expr {$channel + 5.6}] [expr {$channel + 6.8}]]
-set shield_2 [list [expr {$channel + 7.4}] [expr {$channel + 8.2}]]
-set top_lane(B_TOP) [list [expr {$channel + 8.8}] [expr {$channel + 10.0}]]
-set shield_1 [list [expr {$channel + 10.6}] [expr {$channel + 11.4}]]
-set top_lane(A_TOP) [list [expr {$channel + 12.0}] [expr {$channel + 13.2}]]
-set upper_pad [list [expr {$channel + 13.8}] [expr {$channel + 16.0}]]
+set lower_pad [list [expr {$top_channel + 2.8}] [expr {$top_channel + 5.0}]]
+set top_lane(H_TOP) [list [expr {$top_channel + 5.6}] [expr {$top_channel + 6.8}]]
+set shield_2 [list [expr {$top_channel + 7.4}] [expr {$top_channel + 8.2}]]
+set top_lane(B_TOP) [list [expr {$top_channel + 8.8}] [expr {$top_channel + 10.0}]]
+set shield_1 [list [expr {$top_channel + 10.6}] [expr {$top_channel + 11.4}]]
+set top_lane(A_TOP) [list [expr {$top_channel + 12.0}] [expr {$top_channel + 13.2}]]
+set upper_pad [list [expr {$top_channel + 13.8}] [expr {$top_channel + 16.0}]]
 
-# H3 channel between rows 2 and 3, for the bottom plates of row 2
-set channel_3 [expr {$cy(2) + $unit_half_y}]
-set upper_bottom(H_BOT) [list [expr {$channel_3 + 3.0}] [expr {$channel_3 + 4.2}]]
-set upper_bottom(B_BOT) [list [expr {$channel_3 + 5.0}] [expr {$channel_3 + 6.2}]]
-set upper_bottom(A_BOT) [list [expr {$channel_3 + 7.0}] [expr {$channel_3 + 8.2}]]
+# Bottom-plate channel between rows 2 and 3, for the units of row 2
+set bottom_channel [expr {$cy(2) + $unit_half_y}]
+set upper_bottom(H_BOT) [list [expr {$bottom_channel + 3.0}] [expr {$bottom_channel + 4.2}]]
+set upper_bottom(B_BOT) [list [expr {$bottom_channel + 5.0}] [expr {$bottom_channel + 6.2}]]
+set upper_bottom(A_BOT) [list [expr {$bottom_channel + 7.0}] [expr {$bottom_channel + 8.2}]]
 set right_down(H_BOT) [expr {$array_right + 2.7}]
 set right_down(B_BOT) [expr {$array_right + 4.9}]
 set right_down(A_BOT) [expr {$array_right + 7.1}]
@@ -326,14 +324,14 @@ proc array_fences {} {
 # Each top plate leaves its unit on metal4 into the channel between rows 1 and 2.
 # Units whose lane lies beyond another lane cross it on a metal5 bridge.
 proc top_plate_routing {} {
-    global cx cy unit_half_x unit_half_y channel fence_inner fence_outer
+    global cx cy unit_half_x unit_half_y top_channel fence_inner fence_outer
     global top_lane lower_pad upper_pad shield_1 shield_2 top_down top_turn lane_width
     set s0 [list [expr {$cy(2) - $unit_half_y - $fence_outer}] [expr {$cy(2) - $unit_half_y - $fence_inner}]]
-    set s3 [list [expr {$channel + $fence_inner}] [expr {$channel + $fence_outer}]]
+    set s3 [list [expr {$top_channel + $fence_inner}] [expr {$top_channel + $fence_outer}]]
     set upper_plate [expr {$cy(2) - 7.6}]
     set lower_plate [expr {$cy(1) + 7.6}]
 
-    # stubs: unit, x, lane reached directly or pad for a bridge
+    # stubs into the channel, straight to a lane or to a bridge pad
     set a1 [expr {$cx(1) - 3.0}]
     set h2 [expr {$cx(1) - 3.0}]
     set b [expr {$cx(2) - 3.0}]
@@ -402,7 +400,7 @@ proc top_plate_routing {} {
 # Row 1 plates drop on metal2 under their own unit and the dummy below; row 2
 # plates leave upwards into the channel under row 3 and come down on the right.
 proc bottom_plate_routing {} {
-    global cx cy unit_half_x unit_half_y channel_3 fence_inner fence_outer
+    global cx cy unit_half_x unit_half_y bottom_channel fence_inner fence_outer
     global upper_bottom right_down bottom_lane lane_width
     foreach {net column} {H_BOT 1 B_BOT 2 A_BOT 3} {
         set x [expr {$cx($column) + 7.6}]
@@ -414,9 +412,9 @@ proc bottom_plate_routing {} {
     }
     foreach {net column} {A_BOT 1 B_BOT 2 H_BOT 3} {
         set x $cx($column)
-        box values [expr {$x - 1.4}]um [expr {$channel_3 + $fence_inner}]um [expr {$x + 1.4}]um [expr {$channel_3 + $fence_outer}]um
+        box values [expr {$x - 1.4}]um [expr {$bottom_channel + $fence_inner}]um [expr {$x + 1.4}]um [expr {$bottom_channel + $fence_outer}]um
         erase m3
-        rect m3 [expr {$x - 1.0}] [expr {$channel_3 - 0.5}] [expr {$x + 1.0}] [hi $upper_bottom($net)]
+        rect m3 [expr {$x - 1.0}] [expr {$bottom_channel - 0.5}] [expr {$x + 1.0}] [hi $upper_bottom($net)]
         set right [expr {$right_down($net) + $lane_width}]
         rect m3 [expr {$x - 1.0}] [lo $upper_bottom($net)] $right [hi $upper_bottom($net)]
         rect m3 $right_down($net) [lo $bottom_lane($net)] $right [hi $upper_bottom($net)]
@@ -468,6 +466,14 @@ proc switch_row {} {
     via via1 $right $y_sub
     rect m2 $right [expr {$y_sub - 0.3}] [mid $vss_trunk] [expr {$y_sub + 0.3}]
     stack m2 m4 [mid $vss_trunk] $y_sub
+
+    # metal3 strap over the lower edge of the substrate ring, tapped between switches
+    set y_strap [expr {$row_bottom + 0.5}]
+    rect m3 $left [expr {$y_strap - 0.25}] [mid $vss_trunk] [expr {$y_strap + 0.25}]
+    for {set index 0} {$index < 15} {incr index} {
+        stack li m3 [expr {[slice_x $index] + $switch_pitch - 0.25}] $y_strap
+    }
+    via via3 [mid $vss_trunk] $y_strap
 
     # rails: plates up, far ends up to X or down to the buses and pins
     set rail_top [expr {$row_bottom + $y_p}]
@@ -549,6 +555,7 @@ set source_pitch 3.2
 set pair_contacts {1 -1 TAIL 1 1 MIRROR 2 -1 TAIL 2 1 STAGE1 3 -1 STAGE1 3 1 TAIL 4 -1 MIRROR 4 1 TAIL}
 set mirror_contacts {1 -1 VDD 1 1 MIRROR 2 -1 VDD 2 1 STAGE1 3 -1 STAGE1 3 1 VDD 4 -1 MIRROR 4 1 VDD}
 
+# metal1 over a tap ring, with contacts along every side
 proc tie_ring_metal {x1 y1 x2 y2} {
     rect m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y1 + 0.115}]
     rect m1 [expr {$x1 - 0.115}] [expr {$y2 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
@@ -715,8 +722,7 @@ proc ota {} {
     # current sources: 29 units in one row, bias unit in the middle
     set unit [device {sky130_fd_pr__nfet_01v8 w 2 l 8}]
     set kinds {D S S S S S S S S S T T T T B T T T T S S S S S S S S S D}
-    set y_unit [expr {$y_sources}]
-    set tail_x {}
+    set y_unit $y_sources
     for {set i 0} {$i < 29} {incr i} {
         set xu($i) [expr {$source_x0 + $i * $source_pitch}]
         set kind [lindex $kinds $i]
@@ -731,18 +737,20 @@ proc ota {} {
     for {set i 0} {$i < 29} {incr i} {
         set kind [lindex $kinds $i]
         set xd $xu($i)
-        set drain [expr {$y_unit - 4.145}]
         # source up to the ring strap
         rect m1 [expr {$xd - 0.6}] [expr {$y_unit + 4.03}] [expr {$xd + 0.6}] [expr {$y_unit + 5.6}]
         if {$kind eq "D"} {
+            # dummy: gate, source and drain joined
             rect m1 [expr {$xd - 1.39}] [expr {$y_unit + 3.8}] [expr {$xd + 1.39}] [expr {$y_unit + 4.26}]
             rect m1 [expr {$xd - 1.39}] [expr {$y_unit - 4.26}] [expr {$xd + 1.39}] [expr {$y_unit - 3.8}]
             continue
         }
+        # gates joined to the next unit, except next to a dummy
         if {$i < 27} {
             rect m1 [expr {$xd + 1.16}] [expr {$y_unit - 3.5}] [expr {$xd + $source_pitch - 1.16}] [expr {$y_unit + 3.5}]
         }
         if {$kind eq "B"} {
+            # bias unit: drain to its own gate
             rect m1 [expr {$xd - 0.97}] [expr {$y_unit - 4.26}] [expr {$xd + 1.39}] [expr {$y_unit - 3.8}]
             continue
         }
@@ -794,7 +802,7 @@ proc global_routing {} {
     }
 
     # VSS trunk on the right, tied to the dummies of column 4 on metal5
-    rect m4 [lo $vss_trunk] [expr {$row_bottom + 1.0}] [hi $vss_trunk] $cell_height
+    rect m4 [lo $vss_trunk] $row_bottom [hi $vss_trunk] $cell_height
     foreach row {0 1 2 3} {
         set x_tie [expr {$cx(4) + ($top_metal_right + $strip_left) / 2.0 + 0.25}]
         via via4 $x_tie $cy($row)
