@@ -1,5 +1,6 @@
 # SWITCH SIZES
-# Each transmission gate: pass devices, then the local inverter that makes OFF from ON.
+# Pass devices, then the local inverter that makes OFF from ON. They must equal
+# the sizes of sc_stage_switch in cells/sc_stage.spice, which LVS compares.
 set switch_nmos {sky130_fd_pr__nfet_01v8_lvt w 0.5 l 0.15}
 set switch_pmos {sky130_fd_pr__pfet_01v8_lvt w 1 l 0.35}
 set inverter_nmos {sky130_fd_pr__nfet_01v8 w 0.42 l 0.15}
@@ -454,7 +455,7 @@ proc switch_row {} {
     rect m1 [mid $vdd_trunk] [expr {$y_mid - 0.2}] $left [expr {$y_mid + 0.2}]
     stack m1 m4 [mid $vdd_trunk] $y_mid
 
-    # substrate ring tied to the VSS trunk at the right, and on its left edge
+    # substrate ring: metal1 on both ends, tied to the VSS trunk at the right
     set y_sub [expr {$row_bottom + 2.0}]
     rect m1 [expr {$right - 0.115}] [expr {$row_bottom + 0.5}] [expr {$right + 0.115}] [expr {$row_bottom + $ring_n_top}]
     rect m1 [expr {$left - 0.115}] [expr {$row_bottom + 0.5}] [expr {$left + 0.115}] [expr {$row_bottom + $ring_n_top}]
