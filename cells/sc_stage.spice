@@ -44,15 +44,24 @@ XMS17 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 
 XMS18 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
-XM1 MIRROR XIN TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 0.2 uA, 32 um2 for offset
-XM2 STAGE1 VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 0.2 uA, 32 um2 for offset
+* Two fingers each, as drawn in ABBA, because the models bin a w=4 finger apart from one w=8 device.
+XM1A MIRROR XIN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 0.2 uA, 32 um2 in all for offset
+XM1B MIRROR XIN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2A STAGE1 VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XM1
+XM2B STAGE1 VCM TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * MIRROR LOAD
-XM3 MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 for offset, L=4 for gain
-XM4 STAGE1 MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 for offset, L=4 for gain
+XM3A MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 16 um2 in all for offset, L=4 for gain
+XM3B MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4A STAGE1 MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XM3
+XM4B STAGE1 MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SECOND STAGE
-XM6 OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 20 uS at 0.9 uA, L=2 keeps gain at 1.35 V and STAGE1 light
+* Four fingers of w=5, about 20 uS at 0.9 uA, L=2 keeps gain at 1.35 V and STAGE1 light
+XM6A OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM6B OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM6C OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM6D OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * COMPENSATION
 XRZ STAGE1 ZERO VSS sky130_fd_pr__res_high_po w=0.35 l=64 $ about 60 kOhm, above 1/gm6 so the zero is in the left half plane
