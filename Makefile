@@ -33,12 +33,18 @@ build/benches/strobe_steps.spice: scripts/strobe_steps.py | build/benches
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/sc_stage.gds
+layout: build/layout/sc_stage.gds build/layout/bias.gds
 
 build/layout/sc_stage.gds: layout/sc_stage.tcl
 	mkdir -p build/layout && rm -f $@
 	cd build/layout && SC_STAGE_GDS=sc_stage.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/layout/sc_stage.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	test -s $@
+
+build/layout/bias.gds: layout/bias.tcl
+	mkdir -p build/layout && rm -f $@
+	cd build/layout && BIAS_GDS=bias.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/bias.tcl < /dev/null > bias_magic.log 2>&1 || (tail -20 bias_magic.log; exit 1)
 	test -s $@
 
 layout_png: doc/sc_stage_layout.png

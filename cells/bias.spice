@@ -42,8 +42,4 @@ XMLEAK START VDD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 
 XCSTART START VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF lifts START with the supply
 XMSTART VP START VN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once VN is up and START is low
 
-* WIRE LOADS
-CVP VP VSS 5f $ estimate
-CVN VN VSS 5f $ estimate
-
 .ends bias
