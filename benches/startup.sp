@@ -30,13 +30,17 @@ meas tran iref find i(vmeas) at=$&tcheck
 meas tran idd avg i(vdd) from=$&tcheck to=$&tend
 
 * START TIME
-* A current that never reaches 90 % of its final value leaves start_us at 1e6.
+* A stuck bias has no start time, because 90 % of its leakage is crossed at once, so
+* start_us is set to 1e6 below 1 nA.
 let threshold = 0.9*iref
 let rise_s = 1
 meas tran rise_s when i(vmeas)=$&threshold rise=1
 
 let iref_na = iref*1e9
 let start_us = rise_s*1e6
+if iref_na < 1
+  let start_us = 1e6
+end
 let idd_na = -idd*1e9
 echo "iref_na = $&iref_na"
 echo "start_us = $&start_us"
