@@ -36,8 +36,11 @@ Xb_top_cm early_s_n early_1_n VSS VSS VDD VDD B_TOP_CM sky130_fd_sc_hd__nand2_1
 Xh_top_cm early_s_n early_4_n VSS VSS VDD VDD H_TOP_CM sky130_fd_sc_hd__nand2_1
 
 * TOP PLATE DRIVES TO X
+* At the end of phase 2, a_top_x opens with the early enable and b_top_x with the middle one.
+* X is then left by CB, as it is left by CH at the end of phase 1, so the charge that X
+* carries into the CH island of phase 3 matches what it took out at the end of phase 1.
 Xreset mid_s_n VSS VSS VDD VDD RESET sky130_fd_sc_hd__inv_1
-Xa_top_x mid_2_n mid_4_n VSS VSS VDD VDD A_TOP_X sky130_fd_sc_hd__nand2_1
+Xa_top_x early_2_n mid_4_n VSS VSS VDD VDD A_TOP_X sky130_fd_sc_hd__nand2_1
 Xb_top_x mid_2_n mid_4_n VSS VSS VDD VDD B_TOP_X sky130_fd_sc_hd__nand2_1
 Xh_top_x mid_1_n mid_3_n VSS VSS VDD VDD H_TOP_X sky130_fd_sc_hd__nand2_1
 
