@@ -42,17 +42,19 @@ CL0 c0 0 10f
 CLD drdy 0 10f
 
 * TIME STEP
-* Breakpoints every 4 ns for 250 ns after each CLK falling edge keep the step short while
-* the comparators decide. With longer steps ngspice can throw a regenerated StrongARM latch
-* into its other state long after it has decided, which a run with a 1 ns step does not show.
+* Breakpoints every 4 ns through each strobe keep a rejected step from resetting a decided
+* StrongARM latch (scripts/strobe_steps.py). They follow the strobe times of the sequence
+* that the check below holds.
 .include $ROOT/build/benches/strobe_steps.spice
 
 .options klu
 .tran 0.5u 2050u
 
 .control
-save v(vdd) v(drdy) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xadc.out)
+save v(vdd) v(clk) v(rst_n) v(drdy) v(xadc.p1)
+save v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xadc.out)
 run
+.include $ROOT/benches/sequence_check.ctl
 
 * READ CODES
 * Each code is read 3 us after the edge that ends its conversion.

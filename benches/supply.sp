@@ -63,17 +63,19 @@ CR0 r0 0 10f
 CRD rdrdy 0 10f
 
 * TIME STEP
-* Breakpoints every 4 ns for 250 ns after each CLK falling edge keep the step short while
-* the comparators decide. With longer steps ngspice can throw a regenerated StrongARM latch
-* into its other state long after it has decided, which a run with a 1 ns step does not show.
+* Breakpoints every 4 ns through each strobe keep a rejected step from resetting a decided
+* StrongARM latch (scripts/strobe_steps.py). They follow the strobe times of the sequence
+* that the check below holds.
 .include $ROOT/build/benches/strobe_steps.spice
 
 .options klu
 .tran 0.5u 560u
 
 .control
-save i(VDD) i(VDDR) v(drdy) v(c9)
+save i(VDD) i(VDDR) v(c9)
+save v(vdd) v(clk) v(rst_n) v(drdy) v(xadc.p1)
 run
+.include $ROOT/benches/sequence_check.ctl
 meas tran idd_total avg i(VDD) from=55u to=555u
 meas tran idd_replica avg i(VDDR) from=55u to=555u
 meas tran code_msb find v(c9) at=558u

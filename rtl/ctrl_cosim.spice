@@ -1,42 +1,48 @@
 .subckt ctrl VDD VSS CLK RST_N CMP_H CMP_L P_S P1 P2 P3 P4 UP DN CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DRDY
 
 * INPUT RECEIVERS
-Xr_clk CLK VSS VSS VDD VDD clk_b sky130_fd_sc_hd__buf_1
-Xr_rst RST_N VSS VSS VDD VDD rst_b sky130_fd_sc_hd__buf_1
-Xr_cmph CMP_H VSS VSS VDD VDD cmph_b sky130_fd_sc_hd__buf_1
-Xr_cmpl CMP_L VSS VSS VDD VDD cmpl_b sky130_fd_sc_hd__buf_1
+* One inverter a port loads the nets and sharpens the edges as a buffer would, with half the
+* transistors to simulate. ctrl_cosim.sv takes the inputs inverted.
+Xr_clk CLK VSS VSS VDD VDD clk_b sky130_fd_sc_hd__inv_1
+Xr_rst RST_N VSS VSS VDD VDD rst_b sky130_fd_sc_hd__inv_1
+Xr_cmph CMP_H VSS VSS VDD VDD cmph_b sky130_fd_sc_hd__inv_1
+Xr_cmpl CMP_L VSS VSS VDD VDD cmpl_b sky130_fd_sc_hd__inv_1
 
-* Thresholds follow the supply, because the corners run from 1.62 to 1.98 V.
+* One threshold at half the supply, with no band between in_low and in_high. A time point
+* inside such a band gives an unknown input, and Icarus takes 0 to x and x to 1 as two rising
+* clock edges, so the controller counted one edge twice when a step landed on a clock edge.
 Ain [clk_b rst_b cmph_b cmpl_b] [d_clk d_rst d_cmph d_cmpl] ctrl_in
-.model ctrl_in adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=50p fall_delay=50p
+.model ctrl_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 
 * RTL
 Actrl [d_clk d_rst d_cmph d_cmpl] [d_ps d_p1 d_p2 d_p3 d_p4 d_up d_dn
 + d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_drdy] ctrl_rtl
-.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/ctrl_cosim.vvp"]
+* Outputs follow their clock edge by 1 ns. At 0.3 ns, near a kit flip-flop's clock to output,
+* d_cosim cut steps back to before inputs that Icarus had already taken (time reversal errors).
+.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/ctrl_cosim.vvp"] delay=1n
 
-* Edges of a flip-flop output, 0.4 ns after the clock
+* Output edges, inverted for the output inverters
 Aout [d_ps d_p1 d_p2 d_p3 d_p4 d_up d_dn d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_drdy]
 + [a_ps a_p1 a_p2 a_p3 a_p4 a_up a_dn a_c9 a_c8 a_c7 a_c6 a_c5 a_c4 a_c3 a_c2 a_c1 a_c0 a_drdy] ctrl_out
-.model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.4n t_fall=0.4n
+.model ctrl_out dac_bridge out_low={vdd} out_high=0 out_undef={0.5*vdd} t_rise=0.4n t_fall=0.4n
 
 * OUTPUT DRIVERS
-Xd_ps a_ps VSS VSS VDD VDD P_S sky130_fd_sc_hd__buf_1
-Xd_p1 a_p1 VSS VSS VDD VDD P1 sky130_fd_sc_hd__buf_1
-Xd_p2 a_p2 VSS VSS VDD VDD P2 sky130_fd_sc_hd__buf_1
-Xd_p3 a_p3 VSS VSS VDD VDD P3 sky130_fd_sc_hd__buf_1
-Xd_p4 a_p4 VSS VSS VDD VDD P4 sky130_fd_sc_hd__buf_1
-Xd_up a_up VSS VSS VDD VDD UP sky130_fd_sc_hd__buf_1
-Xd_dn a_dn VSS VSS VDD VDD DN sky130_fd_sc_hd__buf_1
-Xd_c9 a_c9 VSS VSS VDD VDD CODE9 sky130_fd_sc_hd__buf_1
-Xd_c8 a_c8 VSS VSS VDD VDD CODE8 sky130_fd_sc_hd__buf_1
-Xd_c7 a_c7 VSS VSS VDD VDD CODE7 sky130_fd_sc_hd__buf_1
-Xd_c6 a_c6 VSS VSS VDD VDD CODE6 sky130_fd_sc_hd__buf_1
-Xd_c5 a_c5 VSS VSS VDD VDD CODE5 sky130_fd_sc_hd__buf_1
-Xd_c4 a_c4 VSS VSS VDD VDD CODE4 sky130_fd_sc_hd__buf_1
-Xd_c3 a_c3 VSS VSS VDD VDD CODE3 sky130_fd_sc_hd__buf_1
-Xd_c2 a_c2 VSS VSS VDD VDD CODE2 sky130_fd_sc_hd__buf_1
-Xd_c1 a_c1 VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__buf_1
-Xd_c0 a_c0 VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__buf_1
-Xd_drdy a_drdy VSS VSS VDD VDD DRDY sky130_fd_sc_hd__buf_1
+Xd_ps a_ps VSS VSS VDD VDD P_S sky130_fd_sc_hd__inv_1
+Xd_p1 a_p1 VSS VSS VDD VDD P1 sky130_fd_sc_hd__inv_1
+Xd_p2 a_p2 VSS VSS VDD VDD P2 sky130_fd_sc_hd__inv_1
+Xd_p3 a_p3 VSS VSS VDD VDD P3 sky130_fd_sc_hd__inv_1
+Xd_p4 a_p4 VSS VSS VDD VDD P4 sky130_fd_sc_hd__inv_1
+Xd_up a_up VSS VSS VDD VDD UP sky130_fd_sc_hd__inv_1
+Xd_dn a_dn VSS VSS VDD VDD DN sky130_fd_sc_hd__inv_1
+Xd_c9 a_c9 VSS VSS VDD VDD CODE9 sky130_fd_sc_hd__inv_1
+Xd_c8 a_c8 VSS VSS VDD VDD CODE8 sky130_fd_sc_hd__inv_1
+Xd_c7 a_c7 VSS VSS VDD VDD CODE7 sky130_fd_sc_hd__inv_1
+Xd_c6 a_c6 VSS VSS VDD VDD CODE6 sky130_fd_sc_hd__inv_1
+Xd_c5 a_c5 VSS VSS VDD VDD CODE5 sky130_fd_sc_hd__inv_1
+Xd_c4 a_c4 VSS VSS VDD VDD CODE4 sky130_fd_sc_hd__inv_1
+Xd_c3 a_c3 VSS VSS VDD VDD CODE3 sky130_fd_sc_hd__inv_1
+Xd_c2 a_c2 VSS VSS VDD VDD CODE2 sky130_fd_sc_hd__inv_1
+Xd_c1 a_c1 VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__inv_1
+Xd_c0 a_c0 VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__inv_1
+Xd_drdy a_drdy VSS VSS VDD VDD DRDY sky130_fd_sc_hd__inv_1
 .ends

@@ -1,7 +1,7 @@
 // Controller packed into one input and one output vector for d_cosim.
 `timescale 1ns/1ps
 module ctrl_cosim (
-  input  wire [3:0]  in_bus,    // clk rst_n cmp_h cmp_l
+  input  wire [3:0]  in_bus,    // clk rst_n cmp_h cmp_l, each inverted by its receiver
   output wire [17:0] out_bus    // p_s p1 p2 p3 p4 up dn code[9:0] drdy
 );
 
@@ -9,10 +9,10 @@ module ctrl_cosim (
   wire [9:0] code;
 
   lodecyc_ctrl ctrl (
-    .clk   (in_bus[3]),
-    .rst_n (in_bus[2]),
-    .cmp_h (in_bus[1]),
-    .cmp_l (in_bus[0]),
+    .clk   (!in_bus[3]),
+    .rst_n (!in_bus[2]),
+    .cmp_h (!in_bus[1]),
+    .cmp_l (!in_bus[0]),
     .p_s   (p_s),
     .p1    (p1),
     .p2    (p2),

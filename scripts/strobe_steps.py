@@ -1,19 +1,34 @@
 #!/usr/bin/env python3
 import argparse
 
-# The strobe follows the CLK falling edge in phase 1. Every falling edge of the 100 kHz bench
-# clock gets a window, so the steps do not depend on which cycle a conversion starts in.
-FIRST_FALL_US = 10.0
-PERIOD_US = 10.0
+# STROBE TIMES
+# The converter decks release reset at 50 us, and bit k strobes at the CLK fall in its phase 1,
+# 180 + 40 (k - 1) us, one conversion (500 us) later each time. The sequence check of every
+# deck fails a run whose conversions do not keep to this timing.
+FIRST_STROBE_US = 180.0
+BIT_US = 40.0
+BITS = 10
+CONVERSION_US = 500.0
+
+# When ngspice rejects a step, the retry starts from the rejected solution. A long step that
+# spans the end of a strobe leaves the latch reset there, and the retry, with the strobe still
+# high and a step far longer than the latch's time constant, can settle the latch on its
+# metastable point or on the wrong side. Steps of at most 4 ns from the CLK fall until well
+# after the longest strobe keep every retry short enough to regenerate from the input.
 WINDOW_NS = 250
 SPACING_NS = 4
 
 
+# The waveform repeats from the first strobe, one conversion later each time.
 def corners():
     points = [(0.0, 0)]
-    for step in range(WINDOW_NS // SPACING_NS + 1):
-        points.append((FIRST_FALL_US + step * SPACING_NS * 1e-3, step % 2))
-    points.append((FIRST_FALL_US + PERIOD_US, 0))
+    for bit in range(BITS):
+        start = FIRST_STROBE_US + BIT_US * bit
+        if bit > 0:
+            points.append((start - 0.01, 0))
+        for step in range(WINDOW_NS // SPACING_NS + 1):
+            points.append((start + step * SPACING_NS * 1e-3, step % 2))
+    points.append((FIRST_STROBE_US + CONVERSION_US, 0))
     return points
 
 
@@ -30,7 +45,7 @@ def main():
             lines.append(line)
             line = "+"
         line += " " + word if line != "Vstep step 0 pwl(" else word
-    lines.append(line + f") r={FIRST_FALL_US:.3f}u")
+    lines.append(line + f") r={FIRST_STROBE_US:.3f}u")
     lines += ["Rstep step 0 1k", ""]
     with open(args.output, "w") as handle:
         handle.write("\n".join(lines))
