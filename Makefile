@@ -25,10 +25,13 @@ $(BUILD) build/benches:
 	mkdir -p $@
 
 # BENCH INPUTS
-benches: build/benches/strobe_steps.spice
+benches: build/benches/strobe_steps.spice build/benches/fall_steps.spice
 
 build/benches/strobe_steps.spice: scripts/strobe_steps.py | build/benches
 	python3 scripts/strobe_steps.py $@
+
+build/benches/fall_steps.spice: scripts/strobe_steps.py | build/benches
+	python3 scripts/strobe_steps.py --every-fall $@
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

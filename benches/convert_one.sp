@@ -38,14 +38,19 @@ CL1 c1 0 10f
 CL0 c0 0 10f
 CLD drdy 0 10f
 
+* TIME STEP
+* Breakpoints every 4 ns through each strobe keep a rejected step from resetting a decided
+* StrongARM latch (scripts/strobe_steps.py).
 .include $ROOT/build/benches/strobe_steps.spice
 
 .options klu
 .tran 0.5u 550u
 
 .control
-save v(vdd) v(drdy) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+save v(vdd) v(clk) v(rst_n) v(drdy) v(xadc.p1)
+save v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 run
+.include $ROOT/benches/sequence_check.ctl
 
 * READ CODE
 meas tran supply find v(vdd) at=548u

@@ -98,7 +98,7 @@ CWH_BOT_OUT h_bot_out 0 10f
 * Breakpoints every 4 ns for 250 ns after each CLK falling edge keep the step short while
 * the comparators decide. With longer steps ngspice can throw a regenerated StrongARM latch
 * into its other state long after it has decided, which a run with a 1 ns step does not show.
-.include $ROOT/build/benches/strobe_steps.spice
+.include $ROOT/build/benches/fall_steps.spice
 
 * The samples are compared to a few uV, far below what the default tolerances resolve. They
 * leave trapezoidal ringing of up to 0.8 mV on OUT after each phase edge, and charge on the

@@ -27,14 +27,25 @@ def ideal_code(level):
     return min(max(code, 0), CODES - 1)
 
 
+def read_figure(log_text, name):
+    values = [line.split("=", 1)[1].strip() for line in log_text.splitlines()
+              if line.startswith(name + " =")]
+    if len(values) != 1:
+        raise ValueError(f"expected one '{name} =' line, found {len(values)}")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise ValueError(f"{name} '{values[0]}' is not a number") from None
+
+
+# A code counts only from a run whose sequence check found no error.
 def read_code(log_text):
-    codes = [line.split("=", 1)[1].strip() for line in log_text.splitlines()
-             if line.startswith("code =")]
-    if len(codes) != 1:
-        raise ValueError(f"expected one 'code =' line, found {len(codes)}")
-    value = float(codes[0])
+    errors = read_figure(log_text, "sequence_errors")
+    if errors != 0:
+        raise ValueError(f"the sequence check found {errors:g} errors")
+    value = read_figure(log_text, "code")
     if value != int(value) or not 0 <= value < CODES:
-        raise ValueError(f"code {codes[0]} is not a 10-bit code")
+        raise ValueError(f"code {value:g} is not a 10-bit code")
     return int(value)
 
 

@@ -29,20 +29,30 @@ class IdealCodeTest(unittest.TestCase):
         self.assertEqual(convert.ideal_code(1.3), 1023)
 
 
+CLEAN = "sequence_errors = 0\n"
+
+
 class ReadCodeTest(unittest.TestCase):
     def test_one_code(self):
-        self.assertEqual(convert.read_code("supply = 1.8\ncode = 295\n"), 295)
+        self.assertEqual(convert.read_code(CLEAN + "supply = 1.8\ncode = 295\n"), 295)
+        self.assertEqual(convert.read_code("code = 0\n" + CLEAN), 0)
 
     def test_missing_code(self):
         with self.assertRaises(ValueError):
-            convert.read_code("supply = 1.8\n")
+            convert.read_code(CLEAN + "supply = 1.8\n")
 
     def test_two_codes(self):
         with self.assertRaises(ValueError):
-            convert.read_code("code = 295\ncode = 296\n")
+            convert.read_code(CLEAN + "code = 295\ncode = 296\n")
 
     def test_garbled_code(self):
         for text in ["code = 2x5\n", "code = 1024\n", "code = 29.5\n", "code = -1\n"]:
+            with self.assertRaises(ValueError):
+                convert.read_code(CLEAN + text)
+
+    def test_sequence_errors(self):
+        for text in ["sequence_errors = 1\ncode = 295\n", "code = 295\n",
+                     "sequence_errors = x\ncode = 295\n"]:
             with self.assertRaises(ValueError):
                 convert.read_code(text)
 
