@@ -72,3 +72,80 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - major
      - The total input-referred offset (5·Vos plus all injection) is held within 40 mV over corners and 3σ of mismatch, and model_sndr runs with the offset at that limit in both signs.
      - Comes with the model and is not built yet. The converter's own offset is printed by the convert bench at every corner.
+
+Review of the first converter
+-----------------------------
+
+The first converter (schematics with wire-load estimates, cosimulated controller) was read block by block and run on inputs that no bench uses: 32 levels from 0.5005 V to 1.2995 V at each corner, and one conversion of 0.7371 V at tt with the stage's nodes saved. Every code lay within 0.02 to 1.30 LSB above the ideal line, and a straight-line fit left at most 0.63 LSB. The residue recursion read vout = 2v − r + 0.56 mV. Four faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - No converter deck checks the controller's sequence. A cosimulated controller that counts one clock edge too many near reset still delivers a plausible code at the read time.
+     - major
+     - Every converter deck with a controller (convert, the one-level conversion of ``make convert`` and ``make sweep``, steps and supply) runs one sequence check after its transient. It counts rising CLK edges from the release of RST_N, expects DRDY within 100 ns of the 50th edge and every 50th edge after it and nowhere else, and ten rises of P1 between two rises of DRDY, and it prints sequence_errors. The cause of the early count was the unknown band of the controller's input bridge. A time point inside it sent Icarus 0, x and 1, which it took as two rising clock edges, so the bridge now has one threshold at half the supply. The kick deck drives the stage from piecewise-linear phases and has no controller to count.
+     - Project rows sequence_convert and sequence_steps hold sequence_errors at 0 at every corner, and sequence_supply at tt. The check itself is tested on drawn waveforms with a stated error count each (tests/cases/sequence_check.sp, row sequence_check_test). The directed runs that showed the early count are kept in tests/cases/cosim_count.toml, outside CI, and gave 2, 6 and 4 errors before the fix and none after it.
+   * - 14
+     - In the 0.7371 V conversion the φ1 sample of OUT exceeded the φ3 sample by 103 to 144 uV in eight bits and by 272 uV in the bit whose residue sat 1.6 mV above VTH_L. The kick bench's 0.97 V input puts no residue near a threshold.
+     - major
+     - SAMPLE_14_FIX
+     - SAMPLE_14_TEST
+   * - 15
+     - One cosimulated conversion took 95 s of a core, and CI already took 16 minutes on 8 cores before the extracted stage and the model.
+     - major
+     - The late StrongARM flip was traced to step rejection with the latch nodes below chgtol, so breakpoints now cover the ten strobes of a conversion alone, which the sequence check keeps in place. One kit inverter on each controller port replaced the buffers. A conversion then takes 69.6 s at tt, 67.3 s at ss_cold and 80.8 s at ff_hot, against 95 to 100 s. Faster settings that moved any code were dropped.
+     - CI prints the run time of every bench run (scripts/bench_times.sh). The minute of the plan is still missed, so conversion_time stays in signoff/pending with its figures.
+   * - 16
+     - The README's first command built the controller views but ran no conversion, so a new user could not convert a level of their own.
+     - minor
+     - ``make convert VIN=0.73`` converts one level on transistors at tt and prints the code, the ideal code and the run time. A level outside 0.5 to 1.3 V, or not a number, gets a clear error and no run.
+     - ``tests/convert_target.sh`` in ``make test`` tries 0.73 V (code within 4 LSB of 294) and two bad levels, and ``tests/test_convert.py`` tests the level check, the ideal code and the reading of the code.
+
+Review of the changed plan
+--------------------------
+
+The Layout section, the crossings and sequence-check paragraphs and the Comparators and Offset budgets of the plan were read against the stage schematic and the sign-off rules, by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - Vos at 8 mV and 8 mV of injection give an input-referred offset of 5·8 + 8 = 48 mV, so a −1 dBFS sine clips and an ideal quantizer on the SNDR record reads 50 dB, while model_sndr only imposes ±40 mV.
+     - major
+     - Vos is held to 6 mV, so 5·Vos takes 30 mV and injection 10 mV of the 40 mV.
+     - Project row stage_offset at 6 mV over five draws at every corner. The shift bench measures the residue shift c of one bit with D = 0 from v = 0 (4·Vos and the net injection together), held within ±40 mV by mean and three sigma over five draws at every corner (row residue_shift). The convert bench's offset is held within ±51 LSB over its five draws (row input_offset). model_sndr at ±40 mV comes with the model.
+   * - 18
+     - The common centroid protects the CA to CB ratio, which the swap cancels anyway. A coupling from a top-plate net to OUT or to a bottom plate that follows OUT is not cancelled, about 0.1% of stage gain per fF. With 0.5 fF from each top plate to each foreign bottom plate the INL is 0.32 LSB, which the agreement codes do not show.
+     - major
+     - Each capacitor's top plates run in their own channel with VSS on both sides, over no other unit, and OUT and the bottom-plate feeds stay off them.
+     - The couplings bench reads the coupling capacitors of the extracted stage (scripts/couplings.py, with tests in tests/test_couplings.py for a known netlist, one with no coupling capacitor and a garbled one), and row top_plate_coupling holds the total from each top-plate net to OUT and to the bottom plates to 0.5 fF.
+   * - 19
+     - A decision-dependent drive (a_bot_refp, a_bot_refn, a_bot_cm) coupled to A_TOP leaves charge that CB keeps while A_TOP is reset in φ3. 0.5 fF from a_bot_refp to A_TOP gives an INL of 0.59 LSB and a span of 767.
+     - major
+     - The no-drive rule and the VSS shield cover A_TOP, B_TOP and H_TOP as well as X, and the reference switches sit at the end of the switch row away from them.
+     - Row reference_drive_coupling of the couplings bench holds the coupling from each reference drive to A_TOP to 0.1 fF.
+   * - 20
+     - Routing X to XIN inside the cell makes the schematic's two ports one layout net, so LVS fails and the loop bench's injection source sits across a short.
+     - major
+     - The X route ends at the X pin, the XIN pin sits beside it at the cell's edge, and the top level joins them.
+     - netgen LVS of the drawn stage against cells/sc_stage.spice in signoff/sc_stage.toml, where X and XIN are separate ports, and the loop bench on the extracted stage. The planted fault fault_layout_via leaves out one via on the X route, and LVS must then fail.
+   * - 21
+     - "Slow and cold" was ss_cold, which CI already runs, the passives-against-transistors crossings named no supply or temperature, and the sequence check named no edge to count from.
+     - minor
+     - The crossings are named in full (ss at 70 C and 1.62 V with high passives, ff at 70 C and 1.62 V with low passives, ss at 0 C and 1.62 V with low passives, ff at 70 C and 1.98 V with high passives), and DRDY is counted from the release of RST_N.
+     - ``make crossings`` runs the shortest bench of each block at the four crossings and writes doc/crossings.md. The sequence check counts from the release of RST_N, which tests/cases/sequence_check.sp exercises.
+
+Two further suspected faults were checked and found not to hold. One was that benches whose rows do not name sc_stage would still simulate its schematic once it is drawn. They don't, because signoff builds every bench's netlist from the extraction of each listed cell that has a layout, whichever row names it. The other was that the loop bench holds X at OUT's level. It doesn't, because its DC path is shifted by the level asked, and the clean-clone run printed gain and margin at 0.5, 0.9 and 1.3 V at every corner.
