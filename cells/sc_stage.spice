@@ -6,6 +6,18 @@ XMN A ON B VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 XMP A OFF B VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length of the low-threshold PMOS, carries the middle of the range
 .ends sc_stage_switch
 
+* RESET SWITCH
+* Two switches in series, and a shunt that holds their middle node at VCM while they are
+* open, so that no step of OUT reaches X through the open reset switch.
+.subckt sc_stage_reset X OUT ON VCM VDD VSS
+XMINVN OFF ON VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, switching current only
+XMINVP OFF ON VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, switching current only
+XMN X ON MIDDLE VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as in sc_stage_switch
+XMP X OFF MIDDLE VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as in sc_stage_switch
+XMSHUNT MIDDLE OFF VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds a node that carries no current
+XFAR MIDDLE OUT ON VDD VSS sc_stage_switch
+.ends sc_stage_reset
+
 * SWITCHED-CAPACITOR STAGE
 .subckt sc_stage VDD VSS VIN VREFP VREFN VCM IBIAS X XIN OUT RESET A_TOP_CM A_TOP_X B_TOP_CM B_TOP_X
 + H_TOP_CM H_TOP_X A_BOT_OUT A_BOT_CM A_BOT_REFP A_BOT_REFN B_BOT_OUT B_BOT_CM H_BOT_IN H_BOT_OUT
@@ -93,7 +105,7 @@ XCD13 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCD14 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * TOP-PLATE SWITCHES
-XSRESET X OUT RESET VDD VSS sc_stage_switch
+XSRESET X OUT RESET VCM VDD VSS sc_stage_reset
 XSATCM A_TOP VCM A_TOP_CM VDD VSS sc_stage_switch
 XSATX A_TOP X A_TOP_X VDD VSS sc_stage_switch
 XSBTCM B_TOP VCM B_TOP_CM VDD VSS sc_stage_switch

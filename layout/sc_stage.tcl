@@ -5,6 +5,7 @@ set switch_nmos {sky130_fd_pr__nfet_01v8_lvt w 0.5 l 0.15}
 set switch_pmos {sky130_fd_pr__pfet_01v8_lvt w 1 l 0.35}
 set inverter_nmos {sky130_fd_pr__nfet_01v8 w 0.42 l 0.15}
 set inverter_pmos {sky130_fd_pr__pfet_01v8 w 0.42 l 0.15}
+set shunt_nmos {sky130_fd_pr__nfet_01v8 w 0.42 l 0.15}
 
 if {[info exists env(SC_STAGE_GDS)]} {
     set gds_path $env(SC_STAGE_GDS)
@@ -200,20 +201,23 @@ set inner {XCA1 1 2 XCB1 2 2 XCH1 3 2 XCH2 1 1 XCB2 2 1 XCA2 3 1}
 # SWITCH ROW
 set row_bottom 10.0
 set top_section 6.0
-set bottom_section 61.24
-# Top-plate switches from the X end; reset last, next to the bottom-plate switches.
+set bottom_section 68.74
+set top_count 8
+set switch_count 16
+# Top-plate switches from the X end; the two halves of the reset switch last, next to
+# the bottom-plate switches.
 set switches {
     XSATCM 0 A_TOP_CM   XSATX 1 A_TOP_X    XSBTX 2 B_TOP_X    XSBTCM 3 B_TOP_CM
-    XSHTCM 4 H_TOP_CM   XSHTX 5 H_TOP_X    XSRESET 6 RESET
-    XSHBIN 7 H_BOT_IN   XSHBOUT 8 H_BOT_OUT XSBBOUT 9 B_BOT_OUT XSBBCM 10 B_BOT_CM
-    XSABOUT 11 A_BOT_OUT XSABCM 12 A_BOT_CM XSABRP 13 A_BOT_REFP XSABRN 14 A_BOT_REFN
+    XSHTCM 4 H_TOP_CM   XSHTX 5 H_TOP_X    XSRESET 6 RESET    XSRESETFAR 7 RESET
+    XSHBIN 8 H_BOT_IN   XSHBOUT 9 H_BOT_OUT XSBBOUT 10 B_BOT_OUT XSBBCM 11 B_BOT_CM
+    XSABOUT 12 A_BOT_OUT XSABCM 13 A_BOT_CM XSABRP 14 A_BOT_REFP XSABRN 15 A_BOT_REFN
 }
 proc slice_x {index} {
-    global top_section bottom_section switch_pitch
-    if {$index < 7} {
+    global top_section bottom_section switch_pitch top_count
+    if {$index < $top_count} {
         return [expr {$top_section + $index * $switch_pitch}]
     }
-    return [expr {$bottom_section + ($index - 7) * $switch_pitch}]
+    return [expr {$bottom_section + ($index - $top_count) * $switch_pitch}]
 }
 proc plate_x {index} {global rail_plate; return [expr {[slice_x $index] + $rail_plate}]}
 proc far_x {index} {global rail_far; return [expr {[slice_x $index] + $rail_far}]}
@@ -247,9 +251,16 @@ set upper_pad [list [expr {$top_channel + 13.8}] [expr {$top_channel + 16.0}]]
 
 # Bottom-plate channel between rows 2 and 3, for the units of row 2
 set bottom_channel [expr {$cy(2) + $unit_half_y}]
-set upper_bottom(H_BOT) [list [expr {$bottom_channel + 3.0}] [expr {$bottom_channel + 4.2}]]
-set upper_bottom(B_BOT) [list [expr {$bottom_channel + 5.0}] [expr {$bottom_channel + 6.2}]]
-set upper_bottom(A_BOT) [list [expr {$bottom_channel + 7.0}] [expr {$bottom_channel + 8.2}]]
+set upper_bottom(H_BOT) [list [expr {$bottom_channel + 2.6}] [expr {$bottom_channel + 3.6}]]
+set upper_bottom(B_BOT) [list [expr {$bottom_channel + 4.6}] [expr {$bottom_channel + 5.6}]]
+set upper_bottom(A_BOT) [list [expr {$bottom_channel + 6.6}] [expr {$bottom_channel + 7.6}]]
+# VSS shields on each side of B_BOT, named by the lane below them
+set upper_shield(H_BOT) [list [expr {$bottom_channel + 3.9}] [expr {$bottom_channel + 4.3}]]
+set upper_shield(B_BOT) [list [expr {$bottom_channel + 5.9}] [expr {$bottom_channel + 6.3}]]
+set lower_shield(A_BOT) {25.5 26.1}
+set lower_shield(B_BOT) {27.9 28.5}
+set shield_down(H_BOT) [expr {$array_right + 4.2}]
+set shield_down(B_BOT) [expr {$array_right + 6.4}]
 set right_down(H_BOT) [expr {$array_right + 2.7}]
 set right_down(B_BOT) [expr {$array_right + 4.9}]
 set right_down(A_BOT) [expr {$array_right + 7.1}]
@@ -402,7 +413,8 @@ proc top_plate_routing {} {
 # plates leave upwards into the channel under row 3 and come down on the right.
 proc bottom_plate_routing {} {
     global cx cy unit_half_x unit_half_y bottom_channel fence_inner fence_outer
-    global upper_bottom right_down bottom_lane lane_width
+    global upper_bottom right_down bottom_lane lane_width upper_shield lower_shield shield_down
+    global lower_shield_span
     foreach {net column} {H_BOT 1 B_BOT 2 A_BOT 3} {
         set x [expr {$cx($column) + 7.6}]
         set y [expr {$cy(1) - 6.0}]
@@ -420,9 +432,23 @@ proc bottom_plate_routing {} {
         rect m3 [expr {$x - 1.0}] [lo $upper_bottom($net)] $right [hi $upper_bottom($net)]
         rect m3 $right_down($net) [lo $bottom_lane($net)] $right [hi $upper_bottom($net)]
     }
-    foreach {net index} {H_BOT 7 B_BOT 9 A_BOT 11} {
-        set start [expr {min($lane_start($net), [plate_x $index] - 0.3)}]
-        rect m3 $start [lo $bottom_lane($net)] [expr {$right_down($net) + $lane_width}] [hi $bottom_lane($net)]
+    foreach {net index} {H_BOT 8 B_BOT 10 A_BOT 12} {
+        set start($net) [expr {min($lane_start($net), [plate_x $index] - 0.3)}]
+        rect m3 $start($net) [lo $bottom_lane($net)] [expr {$right_down($net) + $lane_width}] [hi $bottom_lane($net)]
+    }
+
+    # VSS shields on both sides of B_BOT, which floats in phase 3 and would otherwise
+    # follow the step of A_BOT there and carry it to the top plates
+    set upper_start(H_BOT) [expr {$cx(2) + 1.3}]
+    set upper_start(B_BOT) [expr {$cx(2) - 1.3}]
+    set lower_start(B_BOT) $start(B_BOT)
+    set lower_start(A_BOT) $start(A_BOT)
+    foreach {net lower} {H_BOT B_BOT B_BOT A_BOT} {
+        set x $shield_down($net)
+        rect m3 $upper_start($net) [lo $upper_shield($net)] [expr {$x + 0.4}] [hi $upper_shield($net)]
+        rect m3 $x [lo $lower_shield($lower)] [expr {$x + 0.4}] [hi $upper_shield($net)]
+        rect m3 $lower_start($lower) [lo $lower_shield($lower)] [expr {$x + 0.4}] [hi $lower_shield($lower)]
+        lappend lower_shield_span $lower_start($lower) [expr {$x + 0.4}] $lower
     }
 }
 
@@ -430,12 +456,13 @@ proc bottom_plate_routing {} {
 proc switch_row {} {
     global switches row_bottom y_n y_p ring_n_top ring_p_bottom ring_p_top switch_pitch x_pass x_inv
     global out_bus vcm_bus x_bus top_turn top_down bottom_lane vdd_trunk vss_trunk vcm_column x_column
-    global cell_width out_down lane_width
+    global cell_width out_down lane_width top_count switch_count lower_shield lower_shield_span
+    global cx unit_half_x shunt_nmos
     foreach {name index drive} $switches {
         place sc_stage_switch $name [slice_x $index] $row_bottom
     }
     set left [expr {[slice_x 0] - 0.8}]
-    set right [expr {[slice_x 14] + $x_inv + 1.2}]
+    set right [expr {[slice_x [expr {$switch_count - 1}]] + $x_inv + 1.2}]
     box values ${left}um [expr {$row_bottom + 0.5}]um ${right}um [expr {$row_bottom + $ring_n_top}]um
     sky130::subconn_guard_draw
     box values ${left}um [expr {$row_bottom + $ring_p_bottom}]um ${right}um [expr {$row_bottom + $ring_p_top}]um
@@ -471,53 +498,99 @@ proc switch_row {} {
     # metal3 strap over the lower edge of the substrate ring, tapped between switches
     set y_strap [expr {$row_bottom + 0.5}]
     rect m3 $left [expr {$y_strap - 0.25}] [mid $vss_trunk] [expr {$y_strap + 0.25}]
-    for {set index 0} {$index < 15} {incr index} {
-        stack li m3 [expr {[slice_x $index] + $switch_pitch - 0.25}] $y_strap
-    }
     via via3 [mid $vss_trunk] $y_strap
 
-    # rails: plates up, far ends up to X or down to the buses and pins
+    # VSS fences on metal2 between neighbouring switches, up past the rails
+    # Without them a plate rail took 0.12 fF from the inverter of the switch beside it,
+    # which moves a sample by 200 uV where that drive differs between phases 1 and 3.
+    set drops {}
+    foreach column {1 2 3} {lappend drops [expr {$cx($column) + 7.6}]}
+    for {set index 0} {$index < $switch_count - 1} {incr index} {
+        set x [expr {[slice_x $index] + $switch_pitch}]
+        stack li m3 $x $y_strap
+        if {$index < $top_count} {
+            set top [expr {[hi $top_turn(H_TOP)] + 0.6}]
+        } else {
+            set top [expr {[lo $bottom_lane(A_BOT)] - 0.5}]
+            foreach {x1 x2 net} $lower_shield_span {
+                set clear 1
+                foreach drop $drops {
+                    if {abs($drop - $x) < 1.0} {set clear 0}
+                }
+                if {$clear && $x > $x1 + 0.3 && $x < $x2 - 0.3} {
+                    set top [expr {max($top, [hi $lower_shield($net)])}]
+                    via via2 $x [mid $lower_shield($net)]
+                }
+            }
+        }
+        rect m2 [expr {$x - 0.2}] $y_strap [expr {$x + 0.2}] $top
+    }
+
+    # rails: plates up, far ends up to the top-plate turns or down to the buses and pins
     set rail_top [expr {$row_bottom + $y_p}]
     set rail_bottom [expr {$row_bottom + $y_n}]
     rect m3 [lo $x_column] [lo $x_bus] [expr {[plate_x 6] + 0.3}] [hi $x_bus]
-    rect m3 [lo $vcm_column] [lo $vcm_bus] [expr {[far_x 12] + 0.3}] [hi $vcm_bus]
-    rect m3 [expr {[far_x 6] - 0.3}] [lo $out_bus] $cell_width [hi $out_bus]
+    rect m3 [lo $vcm_column] [lo $vcm_bus] [expr {[far_x 13] + 0.3}] [hi $vcm_bus]
+    rect m3 [expr {[far_x 7] - 0.3}] [lo $out_bus] $cell_width [hi $out_bus]
+    set y_middle 21.0
     foreach {name index drive} $switches {
         set plate [plate_x $index]
         set far [far_x $index]
         set x_on [expr {[slice_x $index] + $x_pass}]
-        label_port $drive m1 [expr {$x_on - 0.2}] 0 [expr {$x_on + 0.2}] [expr {$row_bottom + 0.5}]
+        if {$name eq "XSRESETFAR"} {
+            rect m1 [expr {$x_on - 0.2}] 1.0 [expr {$x_on + 0.2}] [expr {$row_bottom + 0.5}]
+        } else {
+            label_port $drive m1 [expr {$x_on - 0.2}] 0 [expr {$x_on + 0.2}] [expr {$row_bottom + 0.5}]
+        }
+        # The far rail passes between the pass devices and the inverter and takes about
+        # 0.4 fF from the switch's own drives, against 0.07 fF on the plate rail, so every
+        # switch to X has X on its plate rail. A top plate takes that charge harmlessly,
+        # because it is reset or held by its own switch to VCM before it is next sampled.
         switch $name {
-            XSATCM - XSATX {set plate_net A_TOP}
-            XSBTCM - XSBTX {set plate_net B_TOP}
-            XSHTCM - XSHTX {set plate_net H_TOP}
-            XSRESET {set plate_net X}
+            XSATCM {set plate_net A_TOP}
+            XSBTCM {set plate_net B_TOP}
+            XSHTCM {set plate_net H_TOP}
+            XSATX - XSBTX - XSHTX - XSRESET {set plate_net X}
+            XSRESETFAR {set plate_net MIDDLE}
             XSHBIN - XSHBOUT {set plate_net H_BOT}
             XSBBOUT - XSBBCM {set plate_net B_BOT}
             default {set plate_net A_BOT}
         }
         switch $name {
-            XSATX - XSBTX - XSHTX {set far_net X}
-            XSRESET - XSHBOUT - XSBBOUT - XSABOUT {set far_net OUT}
+            XSATX {set far_net A_TOP}
+            XSBTX {set far_net B_TOP}
+            XSHTX {set far_net H_TOP}
+            XSRESET {set far_net MIDDLE}
+            XSRESETFAR - XSHBOUT - XSBBOUT - XSABOUT {set far_net OUT}
             XSHBIN {set far_net VIN}
             XSABRP {set far_net VREFP}
             XSABRN {set far_net VREFN}
             default {set far_net VCM}
         }
-        if {$plate_net eq "X"} {
+        if {$plate_net eq "MIDDLE"} {
+            rect m2 [expr {$plate - 0.25}] $rail_top [expr {$plate + 0.25}] $y_middle
+            via via1 $plate $y_middle
+        } elseif {$plate_net eq "X"} {
             set y_plate [mid $x_bus]
             stack m2 m3 $plate $y_plate
         } elseif {[string match *_TOP $plate_net]} {
             set y_plate [mid $top_turn($plate_net)]
             stack m2 m4 $plate $y_plate
+            lappend turn_x($plate_net) $plate
         } else {
             set y_plate [mid $bottom_lane($plate_net)]
             stack m2 m3 $plate $y_plate
         }
-        rect m2 [expr {$plate - 0.25}] $rail_top [expr {$plate + 0.25}] $y_plate
-        if {$far_net eq "X"} {
-            rect m2 [expr {$far - 0.25}] $rail_top [expr {$far + 0.25}] [mid $x_bus]
-            stack m2 m3 $far [mid $x_bus]
+        if {$plate_net ne "MIDDLE"} {
+            rect m2 [expr {$plate - 0.25}] $rail_top [expr {$plate + 0.25}] $y_plate
+        }
+        if {[string match *_TOP $far_net]} {
+            rect m2 [expr {$far - 0.25}] $rail_top [expr {$far + 0.25}] [mid $top_turn($far_net)]
+            stack m2 m4 $far [mid $top_turn($far_net)]
+            lappend turn_x($far_net) $far
+        } elseif {$far_net eq "MIDDLE"} {
+            rect m2 [expr {$far - 0.25}] $rail_top [expr {$far + 0.25}] $y_middle
+            via via1 $far $y_middle
         } elseif {$far_net eq "OUT" || $far_net eq "VCM"} {
             set bus [expr {$far_net eq "OUT" ? $out_bus : $vcm_bus}]
             rect m2 [expr {$far - 0.25}] [mid $bus] [expr {$far + 0.25}] $rail_bottom
@@ -528,12 +601,39 @@ proc switch_row {} {
         }
     }
 
+    # RESET HALVES
+    # The near half carries a shunt to VCM on its middle node, gated by its own OFF.
+    # The shunt has no lower gate contact, which would touch the ON bar, and without it
+    # the generator puts the channel 0.155 um below the origin, so it is placed higher.
+    set near [slice_x 6]
+    set x_shunt [expr {$near + 4.4}]
+    set y_shunt [expr {$row_bottom + $y_n}]
+    set contact [expr {[param $shunt_nmos l] / 2.0 + 0.145}]
+    place [device $shunt_nmos botc 0] XMSHUNT $x_shunt [expr {$y_shunt + 0.155}]
+    set half [expr {[param $shunt_nmos w] / 2.0}]
+    rect m1 [far_x 6] [expr {$y_shunt - $half}] [expr {$x_shunt - $contact}] [expr {$y_shunt + $half}]
+    set x_vcm [expr {$near + 5.0}]
+    rect m1 [expr {$x_shunt + $contact}] [expr {$y_shunt - $half}] $x_vcm [expr {$y_shunt + $half}]
+    via via1 $x_vcm $y_shunt
+    rect m2 [expr {$x_vcm - 0.2}] [mid $vcm_bus] [expr {$x_vcm + 0.2}] $y_shunt
+    stack m2 m3 $x_vcm [mid $vcm_bus]
+    set x_off [expr {$near + $x_inv - 0.49}]
+    set y_gate [expr {$y_shunt + $half + 0.275}]
+    rect m1 [expr {$x_shunt - 0.145}] [expr {$y_gate - 0.115}] [expr {$x_off + 0.19}] [expr {$y_gate + 0.115}]
+    rect m1 [expr {$x_off - 0.19}] $y_shunt [expr {$x_off + 0.19}] [expr {$y_gate + 0.115}]
+    rect m1 [expr {[far_x 6] - 0.19}] [expr {$y_middle - 0.19}] [expr {[plate_x 7] + 0.19}] [expr {$y_middle + 0.19}]
+    rect m1 [expr {$near + $x_pass - 0.2}] 1.0 [expr {[slice_x 7] + $x_pass + 0.2}] 1.4
+
     # top-plate lanes turned towards their two switches
-    foreach {net first second} {A_TOP 0 1 B_TOP 2 3 H_TOP 4 5} {
-        set x1 [expr {min($top_down($net), [plate_x $first]) - 0.3}]
-        set x2 [expr {max($top_down($net) + $lane_width, [plate_x $second] + 0.3)}]
+    foreach net {A_TOP B_TOP H_TOP} {
+        set xs [lsort -real $turn_x($net)]
+        set x1 [expr {min($top_down($net), [lindex $xs 0]) - 0.3}]
+        set x2 [expr {max($top_down($net) + $lane_width, [lindex $xs end] + 0.3)}]
         rect m4 $x1 [lo $top_turn($net)] $x2 [hi $top_turn($net)]
     }
+    # VSS between the B_TOP and H_TOP turns, joined to the shield between their lanes
+    rect m4 [expr {$top_down(B_TOP) + 2.2}] [expr {[hi $top_turn(B_TOP)] + 0.3}] \
+        [expr {[plate_x 3] + 0.9}] [expr {[lo $top_turn(H_TOP)] - 0.3}]
 }
 
 # OTA
