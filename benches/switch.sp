@@ -78,7 +78,9 @@ let supply = v(vdd)
 
 * Paths: RESET, then CA, CB and CH top, CA reference, CA, CB and CH bottom.
 * Every path but RESET is two equal switches in series through an inner plate node,
-* so each switch is taken as half the path. Port voltages are sensed at the pins.
+* so each switch is taken as half the path. RESET is two switches in series inside the
+* stage, but its path is taken whole, because it alone closes the loop in track.
+* Port voltages are sensed at the pins.
 foreach path 1 2 3 4 5 6 7 8
   * all drives low
   alter VRESET dc = 0

@@ -500,7 +500,7 @@ proc switch_row {} {
     rect m3 $left [expr {$y_strap - 0.25}] [mid $vss_trunk] [expr {$y_strap + 0.25}]
     via via3 [mid $vss_trunk] $y_strap
 
-    # VSS fences on metal2 between neighbouring switches, up past the rails
+    # VSS fences on metal1 and metal2 between neighbouring switches, up past the rails
     # Without them a plate rail took 0.12 fF from the inverter of the switch beside it,
     # which moves a sample by 200 uV where that drive differs between phases 1 and 3.
     set drops {}
@@ -524,6 +524,8 @@ proc switch_row {} {
             }
         }
         rect m2 [expr {$x - 0.2}] $y_strap [expr {$x + 0.2}] $top
+        rect m1 [expr {$x - 0.2}] $y_strap [expr {$x + 0.2}] [expr {$row_bottom + $ring_p_top - 0.35}]
+        foreach y [list $y_n $y_p] {via via1 $x [expr {$row_bottom + $y}]}
     }
 
     # rails: plates up, far ends up to the top-plate turns or down to the buses and pins
