@@ -40,12 +40,14 @@ The figures below come from one run of `.ci/run` on a clean clone, which runs `s
 | Phase margin in the doubling phase, 0 and 70 C | 76.8 deg | 77.4 deg | 76.2 deg | at least 55 deg | loop |
 | Bias current 200 us after a 10 or 1000 us ramp | 49.8 nA | 40.6 nA | 64.2 nA | at least 20 nA | startup |
 | Phase margin with CH in feedback | 69.8 deg | 70.3 deg | 69.0 deg | at least 60 deg (own) | loop |
-| Switch resistance, 0.5 to 1.3 V | | 21.6 kOhm | | at most 50 kOhm (own) | switch |
+| Switch resistance, 0.5 to 1.3 V | | 43.2 kOhm | | at most 50 kOhm (own) | switch |
 | Comparator trip error, five draws | 11.3 mV | 10.7 mV | 12.2 mV | at most 60 mV (own) | trip |
 | Non-overlap of the phases | 21.9 ns | 37.1 ns | 15.9 ns | 10 to 50 ns (own) | timing |
 | Lead of the drives to VCM over the drives to X | 8.9 ns | 16.1 ns | 6.1 ns | at least 5 ns (own) | timing |
 | Code step across each threshold, 2 LSB either side | 4 and 5 | 4 and 4 | 4 and 4 | 4 ± 1 (own) | steps |
-| Phase 1 against phase 3 sample of OUT | 140 uV | 67 uV | 244 uV | at most 50 uV (own, missed) | kick |
+| Phase 1 against phase 3 sample of OUT | 41.8 uV | 35.0 uV | 71.6 uV | at most 50 uV (own, missed) | kick |
+
+The switch and kick rows come instead from single runs of those benches on the extracted stage. The switch row is the whole reset path, which is now two switches in series.
 
 The controller takes 0.05 uA of the supply current, measured on a replica on its own supply in the same run. Each bench at every corner runs the whole converter or the block on transistors, with the controller cosimulated from its RTL, except the supply bench, which runs the controller as kit standard cells.
 
