@@ -38,7 +38,7 @@ These notes keep each design failure met while building the converter, with its 
 
   For the third attempt we ran the kick bench at tt on copies of the extracted netlist, each with one group of coupling capacitors taken out. Four couplings made most of the 179 uV. The open reset switch coupled 0.33 fF from OUT into X, which moved each bit by about 120 uV with the sign of its reference. H_TOP took 0.12 fF from the local inverter of the b_top_cm switch next to its own, and that drive is on in phase 1 and off in phase 3. B_BOT floats in phase 3 and followed about a tenth of the step of A_BOT there through 10 fF of unshielded lanes, and B_TOP passed it on to X and H_TOP through 2.3 fF. Once these were gone, a constant of about 130 uV was left. Each switch to X had X on the rail that runs past its own inverter, where X took 0.5 fF from the drives of that switch, and the part of the early a_top_x edge that X still holds when b_top_x opens has no counterpart at the end of phase 1.
 
-  The stage now has a reset switch of two halves in series, whose middle node a shunt holds at VCM while they are open (sc_stage_reset). VSS fences on metal1 and metal2 separate neighbouring switches, VSS shields run on both sides of the B_BOT lanes and between the B_TOP and H_TOP turns, and X sits on the quiet rail of a_top_x, b_top_x and h_top_x. X has 29.7 fF of extracted capacitance, against 26.9 fF before. The kick bench on the extracted stage reads 41.8 uV at tt, 35.0 uV at ss_cold and 71.6 uV at ff_hot, so the row is met at tt and ss_cold and missed at ff_hot. On the schematic the same bench reads 7.1 uV at ff_hot. With every coupling of X and H_TOP to other signal nets taken out of the ff_hot extraction, 25 to 34 uV remain, so part of the rest does not come from couplings of the CH island at all. Of the couplings that are left at ff_hot, those of X to the drives give about 19 uV and those between the top plates 11 to 15 uV. They are under 0.05 fF for each drive, and about 0.9 fF from X to each of A_TOP and B_TOP, through the switches themselves and where the top-plate rails cross the X bus. The sample_match row stays in the pending list.
+  The stage now has a reset switch of two halves in series, whose middle node a shunt holds at VCM while they are open (sc_stage_reset). VSS fences on metal1 and metal2 separate neighbouring switches, VSS shields run on both sides of the B_BOT lanes and between the B_TOP and H_TOP turns, and X sits on the quiet rail of a_top_x, b_top_x and h_top_x. X has 29.7 fF of extracted capacitance, against 26.9 fF before. The kick bench on the extracted stage reads 41.8 uV at tt, 35.0 uV at ss_cold and 71.6 uV at ff_hot, so the row is met at tt and ss_cold and missed at ff_hot. On the schematic the same bench reads 7.1 uV at ff_hot. With every coupling of X and H_TOP to other signal nets taken out of the ff_hot extraction, 25 to 34 uV remain, so part of the rest does not come from couplings of the CH island at all. Nor does it come from the capacitance of X or H_TOP to VSS, because scaling either to 30% moved the ff_hot figure by 2 uV at most. Of the couplings that are left at ff_hot, those of X to the drives give about 19 uV and those between the top plates 11 to 15 uV. They are under 0.05 fF for each drive, and about 0.9 fF from X to each of A_TOP and B_TOP, through the switches themselves and where the top-plate rails cross the X bus. The sample_match row stays in the pending list.
 - **Cosimulated controller one cycle early.** In a kick run at ff_hot with breakpoints at the strobes alone, the controller counted the clock edge at 45 us, 5 us before the reset is released, so track lasted 12 cycles after the release instead of 13. A run with reltol at 1e-5 went further and gave irregular phases. The controller alone at ff_hot, and the decks as they now stand (breakpoints at every CLK falling edge, default tolerances) at tt and ff_hot, count from 55 us. The cause is not found yet. A rejected analog time step after Icarus has already taken an input event is suspected, because Icarus cannot step back. The kick deck finds each bit from its own rise of P1, and the codes of the convert and steps decks are read in windows that a one-cycle shift does not move.
 - **A conversion takes more than a minute of one core.** The first 550 us of the convert deck (reset and one whole conversion) take 95 s on an otherwise idle core with the breakpoints at every CLK falling edge, against the minute that the plan allows. With windows at the strobes alone, 300 us took 38 s, and without breakpoints 33 s. The Gear method was slower (41 s). The middle enables added to the phase generator cost much of the rest. This target is not met and stands in the pending list.
 - **Icarus limits in the controller test.** Icarus rejects unpacked structures, and a wait on a DRDY edge missed the edge that comes in the same time step as the last φ1. The test uses plain arrays and waits on the level.
