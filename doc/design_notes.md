@@ -8,6 +8,7 @@ These notes keep each design failure met while building the converter, with its 
 - **Loop gain read 51 dB in every phase.** Off-switch and junction leakage at X (including the simulator's default junction conductance of 1e-12 S) make the capacitor divider resistive below a few hertz. The loop bench now takes the DC loop gain as the OTA gain at 0.1 Hz times the feedback factor at 1 kHz, and the phase margin from the full two-injection result.
 - **Open-loop gain only 84 dB.** The NMOS output resistance in weak inversion is poor with L = 2 on the input pair and L = 4 on the sink. The input pair went to L = 4, the bias units to L = 8 and the second stage to L = 2, which gives about 92 dB.
 - **Switches larger than needed.** At 10 kOhm at ss_cold they added injection and leakage for nothing. They were halved, to 22 kOhm at ss_cold.
+- **Shunt of the reset switch too close to its own contacts.** The shunt is drawn without its lower gate contact, which would touch the ON bar, and the kit's generator then puts the channel 0.155 um below the cell origin. The first layout broke the metal1 spacing in both DRC decks there. The shunt is now placed 0.155 um higher.
 - **OTA unity-gain frequency below its 0.5 MHz target.** The input pair's weak-inversion slope (n about 1.6, gm/Id about 24 /V) with a 0.4 uA tail and 1.5 pF puts the loop crossover in phase 4 at 0.18 MHz at ss_cold and 0.29 MHz at ff_hot with the real bias, which is about 0.38 to 0.62 MHz of unity-gain frequency. Settling and slew still met their targets in a transient of the stage alone with 10 us phases and a fixed 50 nA bias, which is not kept as a bench (φ2 was 40 uV short of its final value at 9 us at ss_cold, against 98 uV allowed), so the budgeted current was kept. This is a target of the plan rather than a row of the specification.
 
 ## Bias, ladder and comparator
@@ -42,7 +43,13 @@ These notes keep each design failure met while building the converter, with its 
 - **Gate-level controller too slow.** With a print step of 20 ns, ngspice limited its time step to it, and 560 us of the standard-cell controller took ten minutes. A print step of 0.5 to 1 us lets the step follow the edges, and the same run takes one minute. The converter decks also use the KLU solver, which is about 20% faster there.
 - **A decided StrongARM flipped late in its strobe.** In the first converter runs the high comparator saw OUT 100 mV above its threshold, decided correctly within 5 ns, and then flipped about 85 ns later with the strobe still high, so that bit took D = 0 where D = +1 was due. The cause is numerical. When ngspice rejects a time step, it retries from the rejected solution. A long step that spans the end of a strobe leaves the latch reset there, and the retry, with the strobe still high and a step far longer than the latch's time constant, lands Newton on the metastable point (both outputs near 0.78 V) or on the wrong side. The latch nodes hold less charge than chgtol, so the step control never sees them. A bench of the comparators, ladder and phase generator alone, with no XSPICE device, flipped 8 of 40 strobes at the default steps and none with breakpoints every 4 or 8 ns, while 16 ns gave 50 flips in 80 strobes. Gear of order 2 still flipped, extra capacitance on the latch nodes only moved the flips, and chgtol of 1e-16 cured it at three times the time points. The converter decks keep breakpoints every 4 ns for 250 ns from each strobe (scripts/strobe_steps.py), now at the ten strobe times of each conversion only, because the sequence check fails a run whose conversions do not keep to that timing.
 - **Block benches fed the stage from an ideal 50 nA.** The loop and switch benches drove IBIAS from a fixed current, so their figures did not follow the bias over corners and temperature. Both now use the bias block on its own supply.
-- **Phase-1 and phase-3 samples differ by more than 50 uV.** OUT just before the end of phase 1 and of phase 3 of the same bit differs by 110 to 140 uV at tt, 15 to 67 uV at ss_cold and 219 to 244 uV at ff_hot, where the design review expected the strobe kick to be the only difference. The kick itself is recovered to within 40 uV before CA takes its sample. The rest comes from the restore by CH, whose island in phase 3 takes the injection left on X by the switches that open at the end of phase 2, while in phase 1 it follows phase 4. Part of the difference changes from bit to bit and the rest is constant, so most of it enters the conversion as offset. At tt the figure has read 260, 145 and 140 uV in runs that differ only in the placement of the breakpoints and in read times a few ns apart, so part of it is numerical, and a run with tighter tolerances is needed to separate the two. The sample_match row is missed and stands in the pending list.
+- **Phase-1 and phase-3 samples differ by more than 50 uV.** OUT just before the end of phase 1 and of phase 3 of the same bit differs by 110 to 140 uV at tt, 15 to 67 uV at ss_cold and 219 to 244 uV at ff_hot, where the design review expected the strobe kick to be the only difference. The kick itself is recovered to within 40 uV before CA takes its sample. The rest comes from the restore by CH, whose island in phase 3 takes the injection left on X by the switches that open at the end of phase 2, while in phase 1 it follows phase 4. Part of the difference changes from bit to bit and the rest is constant, so most of it enters the conversion as offset. At tt the figure has read 260, 145 and 140 uV in runs that differ only in the placement of the breakpoints and in read times a few ns apart, so part of it is numerical, and a run with tighter tolerances is needed to separate the two.
+
+  The second attempt (commit 3557a63) opens a_top_x with the early enable at the end of phase 2, so that X is left by CB alone, as it is left by CH alone at the end of phase 1. The kick bench then read 8 uV at tt on the schematic, but 179 uV at tt on the extracted stage, and 105 to 260 uV over tt, ss_cold and ff_hot extracted.
+
+  For the third attempt we ran the kick bench at tt on copies of the extracted netlist, each with one group of coupling capacitors taken out. Four couplings made most of the 179 uV. The open reset switch coupled 0.33 fF from OUT into X, which moved each bit by about 120 uV with the sign of its reference. H_TOP took 0.12 fF from the local inverter of the b_top_cm switch next to its own, and that drive is on in phase 1 and off in phase 3. B_BOT floats in phase 3 and followed about a tenth of the step of A_BOT there through 10 fF of unshielded lanes, and B_TOP passed it on to X and H_TOP through 2.3 fF. Once these were gone, a constant of about 130 uV was left. Each switch to X had X on the rail that runs past its own inverter, where X took 0.5 fF from the drives of that switch, and the part of the early a_top_x edge that X still holds when b_top_x opens has no counterpart at the end of phase 1.
+
+  The stage now has a reset switch of two halves in series, whose middle node a shunt holds at VCM while they are open (sc_stage_reset). VSS fences on metal1 and metal2 separate neighbouring switches, VSS shields run on both sides of the B_BOT lanes and between the B_TOP and H_TOP turns, and X sits on the quiet rail of a_top_x, b_top_x and h_top_x. X has 29.7 fF of extracted capacitance, against 26.9 fF before. The kick bench on the extracted stage reads 41.8 uV at tt, 35.0 uV at ss_cold and 71.6 uV at ff_hot, so the row is met at tt and ss_cold and missed at ff_hot. On the schematic the same bench reads 7.1 uV at ff_hot. With every coupling of X and H_TOP to other signal nets taken out of the ff_hot extraction, 25 to 34 uV remain, so part of the rest does not come from couplings of the CH island at all. Nor does it come from the capacitance of X or H_TOP to VSS, because scaling either to 30% moved the ff_hot figure by 2 uV at most. Of the couplings that are left at ff_hot, those of X to the drives give about 19 uV and those between the top plates 11 to 15 uV. They are under 0.05 fF for each drive, and about 0.9 fF from X to each of A_TOP and B_TOP, through the switches themselves and where the top-plate rails cross the X bus. The sample_match row stays in the pending list.
 - **Cosimulated controller counted a clock edge twice.** In a kick run at ff_hot with breakpoints at the strobes alone, and in the controller alone at reltol 1e-5, the first conversion ran one or more cycles short. The input bridge had an unknown band between in_low and in_high, and a time point that landed in it sent Icarus 0 to x to 1, which it takes as two rising clock edges. The bridge now has one threshold at half the supply. A rejected analog step is not the cause, because d_cosim queues its inputs and advances Icarus on accepted steps only. The directed runs are kept in tests/cases/cosim_count.toml. Before the fix they showed 2 sequence errors at ff_hot (DRDY after edge 49) and 6 and 4 in the controller alone at ff_hot and tt, and after it none.
 - **A conversion takes more than a minute of one core.** The first 550 us of the convert deck (reset and one whole conversion) took 95 to 100 s of an idle core with breakpoints at every CLK falling edge. With the windows at the strobes alone and one kit inverter on each controller port in place of a buffer it takes 69.6 s at tt, 67.3 s at ss_cold and 80.8 s at ff_hot, with the same codes. 62% of the time points now fall in the 50 ns after each rising CLK edge, where the phase generator switches, device evaluation takes 73% of the time, and ngspice holds trtol at 1 in any circuit with an XSPICE device. Faster settings moved the codes and were dropped: xtrtol=2 halves the time but gives 512 and 896 at ff_hot where trtol 1 and a reltol 1e-4 reference give 513 and 897, bypass saves 27% but moves residues by up to 74 uV at the input, and chgtol 1e-13 or a 1 us print step turn the 1.2 V code into 896. The d_cosim delay stays at 1 ns, set explicitly, because 0.3 ns gave time-reversal errors in the Icarus interface. The minute of the plan is not met and stands in the pending list.
 - **Icarus limits in the controller test.** Icarus rejects unpacked structures, and a wait on a DRDY edge missed the edge that comes in the same time step as the last φ1. The test uses plain arrays and waits on the level.
