@@ -25,13 +25,16 @@ $(BUILD) build/benches:
 	mkdir -p $@
 
 # BENCH INPUTS
-benches: build/benches/strobe_steps.spice build/benches/fall_steps.spice
+benches: build/benches/strobe_steps.spice build/benches/fall_steps.spice build/benches/rise_steps.spice
 
 build/benches/strobe_steps.spice: scripts/strobe_steps.py | build/benches
 	python3 scripts/strobe_steps.py $@
 
 build/benches/fall_steps.spice: scripts/strobe_steps.py | build/benches
 	python3 scripts/strobe_steps.py --every-fall $@
+
+build/benches/rise_steps.spice: scripts/strobe_steps.py | build/benches
+	python3 scripts/strobe_steps.py --every-rise $@
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

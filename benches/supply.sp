@@ -68,6 +68,9 @@ CRD rdrdy 0 10f
 * that the check below holds.
 .include $ROOT/build/benches/strobe_steps.spice
 
+* Short steps across every CLK rise keep the controller's flip-flops from losing a new state.
+.include $ROOT/build/benches/rise_steps.spice
+
 .options klu
 .tran 0.5u 560u
 

@@ -95,8 +95,8 @@ The first converter (schematics with wire-load estimates, cosimulated controller
    * - 14
      - In the 0.7371 V conversion the φ1 sample of OUT exceeded the φ3 sample by 103 to 144 uV in eight bits and by 272 uV in the bit whose residue sat 1.6 mV above VTH_L. The kick bench's 0.97 V input puts no residue near a threshold.
      - major
-     - SAMPLE_14_FIX
-     - SAMPLE_14_TEST
+     - The kick bench now runs at tolerances where its figure has converged (a copy ten times tighter moved it by 0.3 uV). The second attempt opened a_top_x first at the end of φ2 and brought the schematic to 8 uV, but the extracted stage read 179 uV at tt. Runs on the extraction with one group of couplings taken out at a time traced that to the open reset switch (OUT to X), a neighbouring drive on H_TOP, the floating B_BOT lanes and X beside its own switch drives. The reset switch became a tee with its middle held at VCM, VSS fences went between the switches and around the B_BOT lanes, and X moved to the quiet rail of its switches. The extracted stage then reads 41.8 uV at tt, 35.0 uV at ss_cold and 71.6 uV at ff_hot.
+     - The kick bench adds first bits whose residue lies within 2 mV of each threshold, and row sample_match holds the largest difference to 50 uV at every corner on the extracted stage. It is still missed at ff_hot after three attempts and stands in signoff/pending with its best figures.
    * - 15
      - One cosimulated conversion took 95 s of a core, and CI already took 16 minutes on 8 cores before the extracted stage and the model.
      - major

@@ -32,83 +32,83 @@ Each block's shortest bench runs once at the corners below, on the netlists that
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA loop gain in the doubling phase, extracted stage | at least 70 | 80.528 | dB | ff_hot_low_supply temp=70 | 80.528 | 84.577 | met |
-| OTA phase margin in the doubling phase, extracted stage | at least 55 | 75.566 | deg | ss_cold_low_passives temp=0 | 75.566 | 77.15 | met |
-| OTA phase margin with CH in feedback (phases 1 and 3), lowest of the three output levels | at least 60 | 67.11 | deg | ss_cold_low_passives temp=0 | 67.11 | 70.626 | met |
-| OTA offset at X, mean and three sigma of its magnitude over fixed-seed mismatch draws | at most 6 | 3.1294 | mV | ss_hot, 3sigma of 5 samples | -0.68842 | 3.1294 | met |
+| OTA loop gain in the doubling phase, extracted stage | at least 70 | 80.448 | dB | ff_hot_low_supply temp=70 | 80.448 | 84.556 | met |
+| OTA phase margin in the doubling phase, extracted stage | at least 55 | 75.435 | deg | ss_cold_low_passives temp=0 | 75.435 | 77.088 | met |
+| OTA phase margin with CH in feedback (phases 1 and 3), lowest of the three output levels | at least 60 | 66.989 | deg | ss_cold_low_passives temp=0 | 66.989 | 70.519 | met |
+| OTA offset at X, mean and three sigma of its magnitude over fixed-seed mismatch draws | at most 6 | 3.9698 | mV | ss_hot, 3sigma of 5 samples | -0.58456 | 3.9698 | met |
 
 | Run | gain_db | pm_deg | pm_phi1_deg | pm_phi2_deg | ugf_mhz | vos_mv | vos_abs_mv | idd_ua |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot_high_passives_sample_1 | 84.7821 | 78.3115 | 72.7291 | 83.9702 | 0.180644 | -1.57063 | 1.57063 | 1.45116 |
-| ff_hot_high_passives_sample_2 | 84.3528 | 76.7644 | 69.8657 | 82.3721 | 0.145288 | 0.911524 | 0.911524 | 1.16676 |
-| ff_hot_high_passives_sample_3 | 84.5522 | 77.0078 | 70.4591 | 82.7763 | 0.163 | -0.949495 | 0.949495 | 1.27609 |
-| ff_hot_high_passives_sample_4 | 84.5348 | 77.0238 | 70.4548 | 82.7631 | 0.161293 | -0.59878 | 0.59878 | 1.26984 |
-| ff_hot_high_passives_sample_5 | 84.3704 | 76.8805 | 70.0683 | 82.4608 | 0.146663 | 2.1597 | 2.1597 | 1.17935 |
-| ff_hot_high_passives_temp_0 | 84.5767 | 76.9789 | 70.2744 | 82.6211 | 0.160702 | 0.0848722 | 0.0848722 | 1.04426 |
-| ff_hot_high_passives_temp_70 | 84.521 | 77.1498 | 70.626 | 82.8284 | 0.159474 | 0.135404 | 0.135404 | 1.26495 |
-| ff_hot_low_supply_sample_1 | 80.5707 | 76.7463 | 69.5685 | 82.4012 | 0.28182 | -1.53519 | 1.53519 | 1.86499 |
-| ff_hot_low_supply_sample_2 | 80.3749 | 75.4239 | 67.2261 | 81.0904 | 0.228541 | 0.911006 | 0.911006 | 1.50533 |
-| ff_hot_low_supply_sample_3 | 80.5818 | 75.5395 | 67.5597 | 81.3016 | 0.254938 | -0.887842 | 0.887842 | 1.64319 |
-| ff_hot_low_supply_sample_4 | 80.5864 | 75.6115 | 67.5735 | 81.2976 | 0.252275 | -0.558821 | 0.558821 | 1.63319 |
-| ff_hot_low_supply_sample_5 | 80.3661 | 75.5893 | 67.3882 | 81.0135 | 0.230557 | 2.14534 | 2.14534 | 1.52133 |
-| ff_hot_low_supply_temp_0 | 80.8507 | 75.6284 | 67.4727 | 81.2106 | 0.249736 | 0.112704 | 0.112704 | 1.34188 |
-| ff_hot_low_supply_temp_70 | 80.5282 | 75.7243 | 67.7825 | 81.377 | 0.249815 | 0.167665 | 0.167665 | 1.62971 |
-| ss_cold_low_passives_sample_1 | 81.0712 | 76.8096 | 69.1682 | 81.9983 | 0.301235 | -1.59135 | 1.59135 | 1.67495 |
-| ss_cold_low_passives_sample_2 | 80.8327 | 75.2054 | 66.5528 | 80.7502 | 0.235748 | 0.848637 | 0.848637 | 1.29591 |
-| ss_cold_low_passives_sample_3 | 80.9836 | 75.178 | 66.8665 | 80.9396 | 0.267403 | -0.930007 | 0.930007 | 1.43842 |
-| ss_cold_low_passives_sample_4 | 80.9991 | 75.3238 | 66.8232 | 80.7994 | 0.263805 | -0.608934 | 0.608934 | 1.4245 |
-| ss_cold_low_passives_sample_5 | 80.8444 | 75.6283 | 66.7511 | 80.5358 | 0.238013 | 2.08005 | 2.08005 | 1.31232 |
-| ss_cold_low_passives_temp_0 | 80.9505 | 75.5657 | 67.1096 | 80.8563 | 0.261401 | 0.116058 | 0.116058 | 1.42505 |
-| ss_cold_low_passives_temp_70 | 80.7299 | 75.6131 | 67.3914 | 81.0529 | 0.262552 | 0.173062 | 0.173062 | 1.72471 |
-| ss_hot_sample_1 | 80.8485 | 78.2156 | 71.8318 | 83.5869 | 0.183324 | -1.54447 | 1.54447 | 1.47506 |
-| ss_hot_sample_2 | 80.601 | 76.6976 | 69.1981 | 82.2612 | 0.148056 | 0.924307 | 0.924307 | 1.18525 |
-| ss_hot_sample_3 | 80.7478 | 76.826 | 69.6899 | 82.5349 | 0.165559 | -0.913921 | 0.913921 | 1.29762 |
-| ss_hot_sample_4 | 80.7481 | 76.9219 | 69.6504 | 82.4491 | 0.163704 | -0.56882 | 0.56882 | 1.28827 |
-| ss_hot_sample_5 | 80.5998 | 76.9396 | 69.3818 | 82.136 | 0.149403 | 2.17009 | 2.17009 | 1.19957 |
-| ss_hot_temp_0 | 80.9103 | 76.9601 | 69.4339 | 82.2938 | 0.161374 | 0.103859 | 0.103859 | 1.06033 |
-| ss_hot_temp_70 | 80.7106 | 77.0648 | 69.8569 | 82.5173 | 0.162119 | 0.16111 | 0.16111 | 1.28634 |
+| ff_hot_high_passives_sample_1 | 84.7544 | 77.8037 | 71.9414 | 83.5704 | 0.181999 | -1.40772 | 1.40772 | 1.43518 |
+| ff_hot_high_passives_sample_2 | 84.3427 | 76.5808 | 69.6253 | 82.2546 | 0.146993 | 2.60209 | 2.60209 | 1.16489 |
+| ff_hot_high_passives_sample_3 | 84.451 | 76.7194 | 69.8871 | 82.4058 | 0.155223 | -1.75096 | 1.75096 | 1.22483 |
+| ff_hot_high_passives_sample_4 | 84.5473 | 77.1912 | 70.7297 | 82.8562 | 0.16319 | 0.613292 | 0.613292 | 1.29823 |
+| ff_hot_high_passives_sample_5 | 84.4046 | 77.1637 | 70.5537 | 82.6693 | 0.149347 | 2.12491 | 2.12491 | 1.21158 |
+| ff_hot_high_passives_temp_0 | 84.5563 | 76.9183 | 70.1703 | 82.5378 | 0.160293 | 0.0848722 | 0.0848722 | 1.04426 |
+| ff_hot_high_passives_temp_70 | 84.5006 | 77.0878 | 70.5193 | 82.7434 | 0.159068 | 0.135404 | 0.135404 | 1.26496 |
+| ff_hot_low_supply_sample_1 | 80.5565 | 76.2283 | 68.7679 | 81.8803 | 0.283555 | -1.35022 | 1.35022 | 1.84527 |
+| ff_hot_low_supply_sample_2 | 80.3037 | 75.1817 | 66.9051 | 80.9013 | 0.230862 | 2.63405 | 2.63405 | 1.50416 |
+| ff_hot_low_supply_sample_3 | 80.3874 | 75.2823 | 67.0887 | 80.9427 | 0.242899 | -1.67918 | 1.67918 | 1.57757 |
+| ff_hot_low_supply_sample_4 | 80.4495 | 75.776 | 67.7967 | 81.2966 | 0.254968 | 0.643209 | 0.643209 | 1.66907 |
+| ff_hot_low_supply_sample_5 | 80.3148 | 75.8382 | 67.7913 | 81.2176 | 0.234412 | 2.12551 | 2.12551 | 1.56335 |
+| ff_hot_low_supply_temp_0 | 80.8254 | 75.5403 | 67.3621 | 81.1024 | 0.248944 | 0.112704 | 0.112704 | 1.34189 |
+| ff_hot_low_supply_temp_70 | 80.4483 | 75.6356 | 67.6673 | 81.2668 | 0.249017 | 0.167665 | 0.167665 | 1.62972 |
+| ss_cold_low_passives_sample_1 | 81.0494 | 75.754 | 68.3281 | 81.4481 | 0.303435 | -1.39179 | 1.39179 | 1.65425 |
+| ss_cold_low_passives_sample_2 | 80.8422 | 75.0996 | 66.1482 | 80.2558 | 0.238847 | 2.5856 | 2.5856 | 1.29647 |
+| ss_cold_low_passives_sample_3 | 80.924 | 75.2419 | 66.2753 | 80.4494 | 0.25295 | -1.72346 | 1.72346 | 1.36836 |
+| ss_cold_low_passives_sample_4 | 80.9572 | 75.5599 | 67.1251 | 80.5663 | 0.267519 | 0.593665 | 0.593665 | 1.46245 |
+| ss_cold_low_passives_sample_5 | 80.8514 | 75.7301 | 67.2572 | 80.7077 | 0.242929 | 2.06527 | 2.06527 | 1.35796 |
+| ss_cold_low_passives_temp_0 | 80.9251 | 75.4347 | 66.9885 | 80.6937 | 0.260577 | 0.116058 | 0.116058 | 1.42505 |
+| ss_cold_low_passives_temp_70 | 80.7045 | 75.4918 | 67.2651 | 80.9 | 0.26172 | 0.173062 | 0.173062 | 1.72471 |
+| ss_hot_sample_1 | 80.832 | 77.488 | 71.0784 | 83.1032 | 0.184618 | -1.37319 | 1.37319 | 1.45962 |
+| ss_hot_sample_2 | 80.5891 | 76.5438 | 68.9189 | 82.0171 | 0.149772 | 2.63089 | 2.63089 | 1.18566 |
+| ss_hot_sample_3 | 80.6957 | 76.7026 | 69.1244 | 82.1903 | 0.157809 | -1.71339 | 1.71339 | 1.24417 |
+| ss_hot_sample_4 | 80.7136 | 77.13 | 69.9155 | 82.3646 | 0.165665 | 0.63985 | 0.63985 | 1.31712 |
+| ss_hot_sample_5 | 80.6068 | 77.1527 | 69.8373 | 82.3462 | 0.152101 | 2.13979 | 2.13979 | 1.23448 |
+| ss_hot_temp_0 | 80.8899 | 76.8648 | 69.327 | 82.1737 | 0.160966 | 0.103859 | 0.103859 | 1.06033 |
+| ss_hot_temp_70 | 80.6902 | 76.9753 | 69.7456 | 82.4031 | 0.161708 | 0.16111 | 0.16111 | 1.28634 |
 
 ## switch (sc_stage)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest on-resistance of the stage switches from 0.5 to 1.3 V | at most 50 | 21.625 | kOhm | ss_cold_low_passives | 5.3923 | 21.625 | met |
+| Largest on-resistance of the stage switches from 0.5 to 1.3 V | at most 50 | 43.249 | kOhm | ss_cold_low_passives | 10.779 | 43.249 | met |
 
 | Run | ron_max_kohm |
 |---|---|
-| ff_hot_high_passives | 5.3923 |
-| ff_hot_low_supply | 7.99299 |
-| ss_cold_low_passives | 21.6245 |
-| ss_hot | 17.4813 |
+| ff_hot_high_passives | 10.7794 |
+| ff_hot_low_supply | 15.986 |
+| ss_cold_low_passives | 43.2489 |
+| ss_hot | 34.9625 |
 
 ## shift (sc_stage with phases, ladder and comparators)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residue shift c of one bit with D = 0 from v = 0 (4 Vos and the net injection), mean and three sigma over fixed-seed mismatch draws | at least -40, at most 40 | -33.358 | mV | ss_hot, 3sigma of 5 samples | -33.358 | 30.334 | met on the schematic |
+| Residue shift c of one bit with D = 0 from v = 0 (4 Vos and the net injection), mean and three sigma over fixed-seed mismatch draws | at least -40, at most 40 | -19.488 | mV | ss_cold_low_passives, 3sigma of 5 samples | -19.488 | 12.76 | met on the schematic |
 
 | Run | residue_bit1_mv | residue_bit2_mv | shift_mv |
 |---|---|---|---|
-| ff_hot_high_passives_sample_1 | -0.8328 | -8.2265 | -6.5609 |
-| ff_hot_high_passives_sample_2 | -1.098 | -9.3561 | -7.1601 |
-| ff_hot_high_passives_sample_3 | 4.2677 | 23.6713 | 15.1359 |
-| ff_hot_high_passives_sample_4 | 0.9347 | 3.4014 | 1.532 |
-| ff_hot_high_passives_sample_5 | -2.3272 | -16.1683 | -11.5139 |
-| ff_hot_low_supply_sample_1 | -0.9779 | -7.9245 | -5.9687 |
-| ff_hot_low_supply_sample_2 | -1.6504 | -9.4013 | -6.1005 |
-| ff_hot_low_supply_sample_3 | 4.2992 | 22.9695 | 14.3711 |
-| ff_hot_low_supply_sample_4 | 0.6283 | 4.0201 | 2.7635 |
-| ff_hot_low_supply_sample_5 | -1.9309 | -15.6205 | -11.7587 |
-| ss_cold_low_passives_sample_1 | -0.6878 | -7.4555 | -6.0799 |
-| ss_cold_low_passives_sample_2 | -1.4911 | -9.8407 | -6.8585 |
-| ss_cold_low_passives_sample_3 | 4.1055 | 23.157 | 14.946 |
-| ss_cold_low_passives_sample_4 | 0.9844 | 3.48 | 1.5112 |
-| ss_cold_low_passives_sample_5 | -2.2247 | -15.1118 | -10.6624 |
-| ss_hot_sample_1 | -1.4642 | -9.9726 | -7.0442 |
-| ss_hot_sample_2 | -1.8203 | -9.5298 | -5.8892 |
-| ss_hot_sample_3 | 4.2674 | 24.1028 | 15.568 |
-| ss_hot_sample_4 | 0.9737 | 3.3147 | 1.3673 |
-| ss_hot_sample_5 | -1.9175 | -15.3948 | -11.5598 |
+| ff_hot_high_passives_sample_1 | -2.1484 | -11.7547 | -7.4579 |
+| ff_hot_high_passives_sample_2 | -1.0805 | -5.2743 | -3.1133 |
+| ff_hot_high_passives_sample_3 | -0.9772 | -5.6804 | -3.726 |
+| ff_hot_high_passives_sample_4 | -1.6696 | -10.487 | -7.1478 |
+| ff_hot_high_passives_sample_5 | 1.2762 | 8.2179 | 5.6655 |
+| ff_hot_low_supply_sample_1 | -1.9106 | -12.4773 | -8.6561 |
+| ff_hot_low_supply_sample_2 | -1.054 | -4.3382 | -2.2302 |
+| ff_hot_low_supply_sample_3 | -0.924 | -5.6016 | -3.7536 |
+| ff_hot_low_supply_sample_4 | -1.7709 | -10.3169 | -6.7751 |
+| ff_hot_low_supply_sample_5 | 1.7346 | 8.1305 | 4.6613 |
+| ss_cold_low_passives_sample_1 | -2.112 | -12.2291 | -8.0051 |
+| ss_cold_low_passives_sample_2 | -0.607 | -3.8115 | -2.5975 |
+| ss_cold_low_passives_sample_3 | -0.7581 | -6.5752 | -5.059 |
+| ss_cold_low_passives_sample_4 | -1.9669 | -11.0016 | -7.0678 |
+| ss_cold_low_passives_sample_5 | 1.4733 | 8.2529 | 5.3063 |
+| ss_hot_sample_1 | -2.4217 | -12.296 | -7.4526 |
+| ss_hot_sample_2 | -0.8398 | -5.733 | -4.0534 |
+| ss_hot_sample_3 | -1.4347 | -6.1025 | -3.2331 |
+| ss_hot_sample_4 | -1.3184 | -9.9696 | -7.3328 |
+| ss_hot_sample_5 | 1.3533 | 8.0516 | 5.345 |
 
 ## trip (ladder and comparator)
 
