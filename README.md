@@ -25,52 +25,67 @@ One switched-capacitor stage resolves 1.5 bits per clock-phase group, and the co
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone, which runs `signoff run signoff/lodecyc.toml`, on schematics with estimated wire loads. None comes from an extracted layout or from the model yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every run writes the full table to `build/signoff/lodecyc/spec/table.md`, and `signoff/pending` lists what is not met or not built.
+The figures below come from one run of `.ci/run` on a clean clone, which runs `signoff run` on `signoff/lodecyc.toml` and `signoff/sc_stage.toml`. The stage and the bias are simulated from their extracted layouts in every bench that holds them. The ladder, the comparators and the phase generator are simulated from their schematics, and the controller is cosimulated from its RTL, except in the supply bench, which runs it as kit standard cells. None of the figures comes from the model, which is not built yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every run writes the full table to `build/signoff/lodecyc/spec/table.md`, and `signoff/pending` lists what is not met or not built.
 
-| Figure | tt | ss_cold | ff_hot | Limit | Bench |
-|---|---|---|---|---|---|
-| Codes of 0.6, 0.9 and 1.2 V | 129, 513, 897 | 129, 513, 897 | 129, 513, 897 | | convert |
-| Span, code of 1.2 V less code of 0.6 V | 768 LSB | 768 LSB | 768 LSB | 766 to 770 | convert |
-| Span over five mismatch draws | 768 LSB in all | | | 766 to 770 | convert |
-| Largest code error against the code of 0.9 V | 0 LSB | 0 LSB | 0 LSB | at most 4 | convert |
-| Offset, code of 0.9 V less 512 | +1 LSB | +1 LSB | +1 LSB | reported | convert |
-| Offset over five mismatch draws | −15 to −1 LSB | | | reported | convert |
-| Supply current at 2 kS/s | 1.56 uA | | | at most 3 uA | supply |
-| Loop gain in the doubling phase, 0 and 70 C | 85.3 dB | 82.1 dB | 86.5 dB | at least 70 dB | loop |
-| Phase margin in the doubling phase, 0 and 70 C | 76.8 deg | 77.4 deg | 76.2 deg | at least 55 deg | loop |
-| Bias current 200 us after a 10 or 1000 us ramp | 49.8 nA | 40.6 nA | 64.2 nA | at least 20 nA | startup |
-| Phase margin with CH in feedback | 69.8 deg | 70.3 deg | 69.0 deg | at least 60 deg (own) | loop |
-| Switch resistance, 0.5 to 1.3 V | | 43.2 kOhm | | at most 50 kOhm (own) | switch |
-| Comparator trip error, five draws | 11.3 mV | 10.7 mV | 12.2 mV | at most 60 mV (own) | trip |
-| Non-overlap of the phases | 21.9 ns | 37.1 ns | 15.9 ns | 10 to 50 ns (own) | timing |
-| Lead of the drives to VCM over the drives to X | 8.9 ns | 16.1 ns | 6.1 ns | at least 5 ns (own) | timing |
-| Code step across each threshold, 2 LSB either side | 4 and 5 | 4 and 4 | 4 and 4 | 4 ± 1 (own) | steps |
-| Phase 1 against phase 3 sample of OUT | 41.8 uV | 35.0 uV | 71.6 uV | at most 50 uV (own, missed) | kick |
+| Figure | tt | ss_cold | ff_hot | Limit | Bench | View |
+|---|---|---|---|---|---|---|
+| Codes of 0.6, 0.9 and 1.2 V | 130, 514, 898 | 130, 514, 898 | 131, 515, 899 | | convert | extracted stage |
+| Span, code of 1.2 V less code of 0.6 V | 768 LSB | 768 LSB | 768 LSB | 766 to 770 | convert | extracted stage |
+| Span over five mismatch draws | 768 LSB in all | | | 766 to 770 | convert | extracted stage |
+| Largest code error against the code of 0.9 V | 0 LSB | 0 LSB | 0 LSB | at most 4 | convert | extracted stage |
+| Offset, code of 0.9 V less 512 | +2 LSB | +2 LSB | +3 LSB | reported | convert | extracted stage |
+| Offset over five mismatch draws | −10 to +19 LSB | | | ±51 LSB, mean and 3σ (own) | convert | extracted stage |
+| Supply current at 2 kS/s | 1.55 uA | | | at most 3 uA | supply | extracted stage |
+| Loop gain in the doubling phase, lower of 0 and 70 C | 83.5 dB | 80.7 dB | 84.9 dB | at least 70 dB | loop | extracted |
+| Phase margin in the doubling phase, lower of 0 and 70 C | 76.2 deg | 76.9 deg | 75.7 deg | at least 55 deg | loop | extracted |
+| Bias current 200 us after a 10 or 1000 us ramp | 49.4 nA | 40.3 nA | 63.7 nA | at least 20 nA | startup | extracted |
+| Phase margin with CH in feedback | 68.8 deg | 69.3 deg | 67.9 deg | at least 60 deg (own) | loop | extracted |
+| OTA offset, five mismatch draws | −1.7 to +2.6 mV | −1.8 to +2.6 mV | −1.7 to +2.6 mV | 6 mV, mean and 3σ (own) | loop | extracted |
+| Residue shift c of one bit, five draws, mean and 3σ | | | −19.3 mV worst | ±40 mV (own) | shift | extracted stage |
+| Switch resistance, 0.5 to 1.3 V (reset path of two in series) | | 43.2 kOhm | | at most 50 kOhm (own) | switch | extracted |
+| Comparator trip error, five draws | 11.3 mV | 10.7 mV | 12.2 mV | at most 60 mV (own) | trip | schematic |
+| Non-overlap of the phases | 21.9 ns | 37.1 ns | 15.8 ns | 10 to 50 ns (own) | timing | schematic |
+| Lead of the drives to VCM over the drives to X | 8.9 ns | 16.1 ns | 6.1 ns | at least 5 ns (own) | timing | schematic |
+| Code step across each threshold, 2 LSB either side | 4 ± 0 | 4 ± 0 | 4 ± 0 | 4 ± 1 (own) | steps | extracted stage |
+| Sequence errors of the controller | 0 | 0 | 0 | 0 (own) | convert, steps, supply (tt) | extracted stage |
+| Phase 1 against phase 3 sample of OUT | 41.8 uV | 35.0 uV | 71.6 uV | at most 50 uV (own, missed) | kick | extracted stage |
+| Coupling from a top-plate net to OUT and the bottom plates | 0.0015 fF | | | at most 0.5 fF (own) | couplings | extracted |
+| Coupling from a reference drive to A_TOP | 0 fF | | | at most 0.1 fF (own) | couplings | extracted |
 
-The switch and kick rows come instead from single runs of those benches on the extracted stage. The switch row is the whole reset path, which is now two switches in series.
+"Extracted" marks a bench of the stage or the bias alone on its extraction, and "extracted stage" a bench of the whole converter, with the other blocks on their schematics. The controller takes 0.05 uA of the supply current, measured on a replica on its own supply in the same run.
 
-The controller takes 0.05 uA of the supply current, measured on a replica on its own supply in the same run. Each bench at every corner runs the whole converter or the block on transistors, with the controller cosimulated from its RTL, except the supply bench, which runs the controller as kit standard cells.
+The extraction moves a few figures against the schematic. Before the last change of the switch row, the loop bench read 83.6 dB at tt on the extraction against 83.9 dB on the schematic that repeats the drawn fingers, and the present extraction reads 83.5 dB. X carries 29.7 fF of extracted capacitance against the 15 fF estimate that the schematic held before layout. The offset of the converter moved from +1 LSB on the schematic to +2 LSB at tt. The kick bench reads 7.1 uV at ff_hot on the schematic and 71.6 uV on the extracted stage, which the design notes trace to couplings between the top plates and the switch drives. The schematic figures come from earlier runs of the same benches, recorded in the design notes.
+
+## Layout
+
+The stage is drawn by one Magic script, `layout/sc_stage.tcl`, from the kit's device generators. It measures 150 × 190 um (28,500 um²), with the OTA and its bias row at the top, the 4 × 5 MIM array (CA, CB and CH in a common-centroid core and 14 dummies) in the middle and the switch row with its local inverters at the bottom. The bias (`layout/bias.tcl`) measures 78.7 × 33.7 um. `signoff/sc_stage.toml` runs the kit's KLayout deck and Magic's full rules, netgen LVS against `cells/sc_stage.spice` and the extracted loop bench, and ends SIGNOFF PASS.
+
+![Drawn stage](doc/sc_stage_layout.png)
 
 ## Use
 
-The kit must be installed under `$PDK_ROOT`, and the machine needs ngspice with its d_cosim code model, Icarus Verilog, Yosys and the sign-off command `signoff`. Two commands build the controller views from source and then run the tests and the whole sign-off:
+The kit must be installed under `$PDK_ROOT`, and the machine needs ngspice with its d_cosim code model, Icarus Verilog, Yosys, Magic and the sign-off command `signoff`. Two commands convert one level and run the tests with the whole sign-off:
 
 ```
-make ctrl
+make convert VIN=0.73
 make check
 ```
 
-`make check` runs the controller test in Icarus, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. Only a last line of SIGNOFF PASS from `signoff` means that the design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The continuous integration script `.ci/run` installs the Debian packages it needs and calls `make check`.
+`make convert` builds the controller views and the layout, converts the level given (0.5 to 1.3 V) once on transistors at tt with the extracted stage, and prints the code, the ideal code and the run time, in about a minute and a half. A level outside the range or not a number is refused before anything runs. `make check` runs the controller and script tests and the target test, then `signoff run` on each configuration in `signoff/`, prints the run time of every bench run and then `signoff/pending`. Only a last line of SIGNOFF PASS from `signoff` means that a design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The continuous integration script `.ci/run` installs the Debian packages it needs and calls `make check`, which takes about 25 minutes on 8 cores.
+
+Three records are made outside CI and committed: `make crossings` writes `doc/crossings.md` (each block's shortest bench at four corners that cross process, supply, temperature and passives), `make sweep` writes `doc/dc_sweep.md` (sixteen levels converted at tt), and `make layout_png` draws `doc/sc_stage_layout.png`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE file for each analog block (bias, sc_stage, ladder, comparator, phases) |
+| `layout/` | the Magic scripts that draw the stage and the bias |
 | `lodecyc.spice` | the top level, with X joined to XIN |
 | `rtl/` | the controller in SystemVerilog and its d_cosim view for ngspice |
-| `scripts/` | Yosys synthesis of the controller and the translation of its netlist to kit standard cells in SPICE |
-| `benches/` | ngspice testbenches, one for each bench of the sign-off configuration |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | the controller test |
-| `doc/` | design notes and the design review table |
+| `scripts/` | controller synthesis and its translation to kit cells in SPICE, the one-level conversion, the couplings reader, the breakpoint generator and the generators of the records |
+| `benches/` | ngspice testbenches and the sequence check that the converter decks share |
+| `configs/` | configurations outside CI for the one-level conversion, the sweep and the crossings |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | the controller test, script tests, planted faults and directed cases |
+| `doc/` | design notes, the design review, the crossings and sweep records and the layout plot |
