@@ -44,10 +44,9 @@ def fall_corners():
 
 
 # CLOCK RISES
-# The flip-flops of the controller on kit cells regenerate as the StrongARM does, and with
-# steps of 0.2 to 0.5 ns across a CLK rise ngspice once left a counter bit at its old value.
-# Steps of at most RISE_SPACING_PS for RISE_WINDOW_NS from each rise (5 us, then every 10 us)
-# hold every flip-flop.
+# In the supply bench ngspice now and then leaves a flip-flop of the controller on kit cells
+# at its old state after a CLK rise. Short steps across each rise (5 us, then every 10 us)
+# gave a right count in every run of the bench as it stands, but the cause is not settled.
 RISE_WINDOW_NS = 3
 RISE_SPACING_PS = 100
 

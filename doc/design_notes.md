@@ -52,5 +52,5 @@ These notes keep each design failure met while building the converter, with its 
   The stage now has a reset switch of two halves in series, whose middle node a shunt holds at VCM while they are open (sc_stage_reset). VSS fences on metal1 and metal2 separate neighbouring switches, VSS shields run on both sides of the B_BOT lanes and between the B_TOP and H_TOP turns, and X sits on the quiet rail of a_top_x, b_top_x and h_top_x. X has 29.7 fF of extracted capacitance, against 26.9 fF before. The kick bench on the extracted stage reads 41.8 uV at tt, 35.0 uV at ss_cold and 71.6 uV at ff_hot, so the row is met at tt and ss_cold and missed at ff_hot. On the schematic the same bench reads 7.1 uV at ff_hot. The kick bench runs at reltol 1e-5, abstol 1e-14, vntol 1e-8 and chgtol 1e-16, and a copy of the ff_hot run with each of them ten times tighter read 71.3 uV against 71.6 uV, so the figure has converged. With every coupling of X and H_TOP to other signal nets taken out of the ff_hot extraction, 25 to 34 uV remain, so part of the rest does not come from couplings of the CH island at all. Nor does it come from the capacitance of X or H_TOP to VSS, because scaling either to 30% moved the ff_hot figure by 2 uV at most. Of the couplings that are left at ff_hot, those of X to the drives give about 19 uV and those between the top plates 11 to 15 uV. They are under 0.05 fF for each drive, and about 0.9 fF from X to each of A_TOP and B_TOP, through the switches themselves and where the top-plate rails cross the X bus. The sample_match row stays in the pending list.
 - **Cosimulated controller counted a clock edge twice.** In a kick run at ff_hot with breakpoints at the strobes alone, and in the controller alone at reltol 1e-5, the first conversion ran one or more cycles short. The input bridge had an unknown band between in_low and in_high, and a time point that landed in it sent Icarus 0 to x to 1, which it takes as two rising clock edges. The bridge now has one threshold at half the supply. A rejected analog step is not the cause, because d_cosim queues its inputs and advances Icarus on accepted steps only. The directed runs are kept in tests/cases/cosim_count.toml. Before the fix they showed 2 sequence errors at ff_hot (DRDY after edge 49) and 6 and 4 in the controller alone at ff_hot and tt, and after it none.
 - **A conversion takes more than a minute of one core.** The first 550 us of the convert deck (reset and one whole conversion) took 95 to 100 s of an idle core with breakpoints at every CLK falling edge. With the windows at the strobes alone and one kit inverter on each controller port in place of a buffer it takes 69.6 s at tt, 67.3 s at ss_cold and 80.8 s at ff_hot, with the same codes. 62% of the time points now fall in the 50 ns after each rising CLK edge, where the phase generator switches, device evaluation takes 73% of the time, and ngspice holds trtol at 1 in any circuit with an XSPICE device. Faster settings moved the codes and were dropped: xtrtol=2 halves the time but gives 512 and 896 at ff_hot where trtol 1 and a reltol 1e-4 reference give 513 and 897, bypass saves 27% but moves residues by up to 74 uV at the input, and chgtol 1e-13 or a 1 us print step turn the 1.2 V code into 896. The d_cosim delay stays at 1 ns, set explicitly, because 0.3 ns gave time-reversal errors in the Icarus interface. The minute of the plan is not met and stands in the pending list.
-- **Controller on kit cells lost a counter bit.** In the supply bench at tt, neither the converter's controller nor its replica raised DRDY after the 50th CLK edge, and the sequence check counted one missing rise. The replica's cycle counter went from 39 to 32 at the 40th edge, where bit 3 rose to 1.4 V and fell back within 0.3 ns. The same gate netlist alone, with the same models and clock edges of 2, 5 and 10 ns, counted right, and the Verilog gate netlist in Icarus counted right, so the netlist is sound and the failure is numerical, as with the StrongARM above. With steps of 0.2 to 0.5 ns across the clock edge, a flip-flop in the full deck could settle back into its old state. Gear, trtol at 1 and chgtol at 1e-16 did not cure it, and Gear also moved the supply current to 11 uA. Breakpoints every 0.1 ns for 3 ns from each rising CLK edge (scripts/strobe_steps.py) gave no sequence error.
+- **Controller on kit cells lost a counter bit.** In the supply bench at tt, neither the converter's controller nor its replica raised DRDY after the 50th CLK edge, and the sequence check counted one missing rise. The replica's cycle counter went from 39 to 32 at the 40th edge, where bit 3 rose to 1.4 V and fell back within 0.3 ns. The replica's CLK, RST_N and supply were clean to within 8 mV. The same gate netlist alone, with the same models and clock edges of 2, 5 and 10 ns, counted right, and the Verilog gate netlist in Icarus counted right, so the netlist is sound and the failure is numerical. The runs of the bench at tt give no single cure. Without breakpoints it failed every time, and so did Gear (which also moved the supply current to 11 uA), trtol at 1, chgtol at 1e-16 and a kit clock buffer in front of the flip-flops. With breakpoints every 0.05, 0.1 or 0.2 ns for 2 to 4 ns from each rising CLK edge it counted right in all five runs with the replica. Without the replica the 0.1 ns windows still lost one count, and so did windows of 20 ps, while reltol at 1e-4 or bench clock edges of 0.2 ns counted right. The supply bench keeps windows of 0.1 ns for 3 ns (scripts/strobe_steps.py), with which CI counted right, and its row holds the count at 0. The cause is not found, so a change to the supply deck must be checked against its sequence row.
 - **Icarus limits in the controller test.** Icarus rejects unpacked structures, and a wait on a DRDY edge missed the edge that comes in the same time step as the last φ1. The test uses plain arrays and waits on the level.
