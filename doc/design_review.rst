@@ -30,7 +30,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
    * - 4
      - The OTA offset sits at X while CA and CH sample against VCM, so both thresholds move by 4·Vos. With 8 mV of offset and a comparator 75 mV high, the residue passes Vref and the INL is 8.9 LSB.
      - major
-     - The 100 mV of redundancy is split into 60 mV for comparator, ladder and kickback, and 40 mV for 4·Vos and net injection. Vos is at most 8 mV. The model applies Vos at X in every phase.
+     - The 100 mV of redundancy is split into 60 mV for comparator, ladder and kickback, and 40 mV for 4·Vos and net injection. Vos is at most 8 mV, and 6 mV since finding 17. The model applies Vos at X in every phase.
      - The project row stage_offset holds the offset from the loop bench over mismatch samples. The directed model runs are not built yet.
    * - 5
      - A ladder of 0.25 uA has taps of about 0.75 MOhm. A strobe throws 1 to 1.5 fC onto each tap and moves it by about 65 mV.
@@ -61,17 +61,17 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - The supply bench runs about 2,800 standard-cell transistors beside the analog ones, and nothing bounded its run time.
      - minor
      - One cosimulated conversion takes under a minute of one core. The supply bench averages one conversion after a short reset and has its own time limit.
-     - The supply bench's minutes in the configuration. Every bench has its minutes set, and `make check` prints each bench run's time. One cosimulated conversion takes 95 s of one core, so the minute is not met and stands in the pending list.
+     - The supply bench's minutes in the configuration. Every bench has its minutes set, and `make check` prints each bench run's time. One cosimulated conversion takes 69.6 to 80.8 s of one core over the corners, so the minute is not met and stands in the pending list.
    * - 11
      - The Redundancy budget gives the comparator, ladder and kickback 60 mV, while the Comparators budget allows 75 mV. A comparator 75 mV high with a stage at its 40 mV puts the upper threshold 215 mV above the residue, and a residue of 210 mV then doubles past Vref, an error of about 13 LSB.
      - major
      - The ±75 mV allowance is dropped. The comparator trip point with ladder error and kickback is held to ±60 mV over corners and mismatch, and the stage to 4·Vos plus injection within 40 mV.
-     - Project row trip_error (at most 60 mV at ss_cold and ff_hot over mismatch samples). The injection part of the stage budget is not measured yet and stands in the pending list.
+     - Project row trip_error (at most 60 mV at ss_cold and ff_hot over mismatch samples). The shift bench measures 4·Vos and the net injection of a bit together, held within ±40 mV at every corner over five draws (row residue_shift, −19.3 mV at worst).
    * - 12
      - The first φ1 adds Vos to the input and each bit adds 4·Vos plus injection, so the input-referred offset can reach 48 mV. A −1 dBFS sine leaves 43.5 mV to full scale, so its peaks clip and the SNDR falls near 50 dB. The sndr row runs without mismatch and would not see it.
      - major
      - The total input-referred offset (5·Vos plus all injection) is held within 40 mV over corners and 3σ of mismatch, and model_sndr runs with the offset at that limit in both signs.
-     - Comes with the model and is not built yet. The converter's own offset is printed by the convert bench at every corner.
+     - The convert bench holds the converter's own offset within ±51 LSB (40 mV) by mean and three sigma over five draws (row input_offset). model_sndr at the limit in both signs comes with the model and is not built yet.
 
 Review of the first converter
 -----------------------------
@@ -146,6 +146,6 @@ The Layout section, the crossings and sequence-check paragraphs and the Comparat
      - "Slow and cold" was ss_cold, which CI already runs, the passives-against-transistors crossings named no supply or temperature, and the sequence check named no edge to count from.
      - minor
      - The crossings are named in full (ss at 70 C and 1.62 V with high passives, ff at 70 C and 1.62 V with low passives, ss at 0 C and 1.62 V with low passives, ff at 70 C and 1.98 V with high passives), and DRDY is counted from the release of RST_N.
-     - ``make crossings`` runs the shortest bench of each block at the four crossings and writes doc/crossings.md. The sequence check counts from the release of RST_N, which tests/cases/sequence_check.sp exercises.
+     - ``make crossings`` runs the shortest bench of each block at the four crossings and writes doc/crossings.md, where every row is met. The sequence check counts from the release of RST_N, which tests/cases/sequence_check.sp exercises.
 
 Two further suspected faults were checked and found not to hold. One was that benches whose rows do not name sc_stage would still simulate its schematic once it is drawn. They don't, because signoff builds every bench's netlist from the extraction of each listed cell that has a layout, whichever row names it. The other was that the loop bench holds X at OUT's level. It doesn't, because its DC path is shifted by the level asked, and the clean-clone run printed gain and margin at 0.5, 0.9 and 1.3 V at every corner.

@@ -43,7 +43,7 @@ These notes keep each design failure met while building the converter, with its 
 - **Gate-level controller too slow.** With a print step of 20 ns, ngspice limited its time step to it, and 560 us of the standard-cell controller took ten minutes. A print step of 0.5 to 1 us lets the step follow the edges, and the same run takes one minute. The converter decks also use the KLU solver, which is about 20% faster there.
 - **A decided StrongARM flipped late in its strobe.** In the first converter runs the high comparator saw OUT 100 mV above its threshold, decided correctly within 5 ns, and then flipped about 85 ns later with the strobe still high, so that bit took D = 0 where D = +1 was due. The cause is numerical. When ngspice rejects a time step, it retries from the rejected solution. A long step that spans the end of a strobe leaves the latch reset there, and the retry, with the strobe still high and a step far longer than the latch's time constant, lands Newton on the metastable point (both outputs near 0.78 V) or on the wrong side. The latch nodes hold less charge than chgtol, so the step control never sees them. A bench of the comparators, ladder and phase generator alone, with no XSPICE device, flipped 8 of 40 strobes at the default steps and none with breakpoints every 4 or 8 ns, while 16 ns gave 50 flips in 80 strobes. Gear of order 2 still flipped, extra capacitance on the latch nodes only moved the flips, and chgtol of 1e-16 cured it at three times the time points. The converter decks keep breakpoints every 4 ns for 250 ns from each strobe (scripts/strobe_steps.py), now at the ten strobe times of each conversion only, because the sequence check fails a run whose conversions do not keep to that timing.
 - **Block benches fed the stage from an ideal 50 nA.** The loop and switch benches drove IBIAS from a fixed current, so their figures did not follow the bias over corners and temperature. Both now use the bias block on its own supply.
-- **Phase-1 and phase-3 samples differ by more than 50 uV.** OUT just before the end of phase 1 and of phase 3 of the same bit differs by 110 to 140 uV at tt, 15 to 67 uV at ss_cold and 219 to 244 uV at ff_hot, where the design review expected the strobe kick to be the only difference. The kick itself is recovered to within 40 uV before CA takes its sample. The rest comes from the restore by CH, whose island in phase 3 takes the injection left on X by the switches that open at the end of phase 2, while in phase 1 it follows phase 4. Part of the difference changes from bit to bit and the rest is constant, so most of it enters the conversion as offset. At tt the figure has read 260, 145 and 140 uV in runs that differ only in the placement of the breakpoints and in read times a few ns apart, so part of it is numerical, and a run with tighter tolerances is needed to separate the two.
+- **Phase-1 and phase-3 samples differ by more than 50 uV.** OUT just before the end of phase 1 and of phase 3 of the same bit differs by 110 to 140 uV at tt, 15 to 67 uV at ss_cold and 219 to 244 uV at ff_hot, where the design review expected the strobe kick to be the only difference. The kick itself is recovered to within 40 uV before CA takes its sample. The rest comes from the restore by CH, whose island in phase 3 takes the injection left on X by the switches that open at the end of phase 2, while in phase 1 it follows phase 4. Part of the difference changes from bit to bit and the rest is constant, so most of it enters the conversion as offset. At tt the figure has read 260, 145 and 140 uV in runs that differ only in the placement of the breakpoints and in read times a few ns apart, so part of it was numerical. The kick bench now runs at tighter tolerances, where the figure has converged (below).
 
   The second attempt (commit 3557a63) opens a_top_x with the early enable at the end of phase 2, so that X is left by CB alone, as it is left by CH alone at the end of phase 1. The kick bench then read 8 uV at tt on the schematic, but 179 uV at tt on the extracted stage, and 105 to 260 uV over tt, ss_cold and ff_hot extracted.
 
