@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep each design failure met while building the converter, with its cause and its fix. Figures are from schematic runs at the corner named.
+These notes keep each design failure met while building the converter, with its cause and its fix. Figures are from runs at the corner named, on the schematics unless an item says that the stage was extracted.
 
 ## Stage
 
