@@ -18,14 +18,25 @@ module lodecyc_ctrl (
   localparam int Cycles     = 50;
   localparam int TrackLast  = 12;
   localparam int LastCycle  = Cycles - 1;
+  localparam int SyncDepth  = 2;
 
-  logic [5:0]         cycle;
-  logic [5:0]         cycle_next;
-  logic [1:0]         step_next;
-  logic signed [11:0] raw;
-  logic signed [11:0] raw_next;
-  logic signed [1:0]  decision;
-  logic               decide;
+  logic [SyncDepth-1:0] rst_sync;
+  logic                 reset_n;        // rst_n, released on CLK
+  logic [5:0]           cycle;
+  logic [5:0]           cycle_next;
+  logic [1:0]           step_next;
+  logic signed [11:0]   raw;
+  logic signed [11:0]   raw_next;
+  logic signed [1:0]    decision;
+  logic                 decide;
+
+  // RESET SYNCHRONISER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) rst_sync <= '0;
+    else        rst_sync <= {rst_sync[SyncDepth-2:0], 1'b1};
+  end
+
+  assign reset_n = rst_sync[SyncDepth-1];
 
   // SEQUENCE
   assign cycle_next = (cycle == LastCycle) ? 6'd0 : cycle + 6'd1;
@@ -42,9 +53,12 @@ module lodecyc_ctrl (
   // Each bit doubles the sum so far, which weighs D_k by 2^(10-k) after the tenth.
   assign raw_next = (raw <<< 1) + 12'(decision);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      cycle <= '0;
+  // The synchroniser spends the first CLK edges after the release of rst_n with the
+  // controller held in track, so the count starts at its depth. DRDY then still follows
+  // the 50th edge from the release, as every converter bench expects.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      cycle <= 6'(SyncDepth);
       p_s   <= 1'b1;
       p1    <= 1'b0;
       p2    <= 1'b0;
@@ -60,8 +74,8 @@ module lodecyc_ctrl (
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       raw  <= '0;
       up   <= 1'b0;
       dn   <= 1'b0;
