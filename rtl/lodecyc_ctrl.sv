@@ -27,7 +27,8 @@ module lodecyc_ctrl (
   logic [1:0]           step_next;
   logic signed [11:0]   raw;
   logic signed [11:0]   raw_next;
-  logic signed [1:0]    decision;
+  logic                 d_plus;         // D = +1
+  logic                 d_minus;        // D = -1
   logic                 decide;
 
   // RESET SYNCHRONISER
@@ -44,14 +45,12 @@ module lodecyc_ctrl (
   assign decide     = p1;
 
   // RSD DECISION
-  always_comb begin
-    if (cmp_h)       decision = 2'sd1;
-    else if (!cmp_l) decision = -2'sd1;
-    else             decision = 2'sd0;
-  end
+  // The high comparator wins if both disagree, which a working stage never gives.
+  assign d_plus  = cmp_h;
+  assign d_minus = !cmp_h && !cmp_l;
 
   // Each bit doubles the sum so far, which weighs D_k by 2^(10-k) after the tenth.
-  assign raw_next = (raw <<< 1) + 12'(decision);
+  assign raw_next = (raw <<< 1) + 12'(d_plus) - 12'(d_minus);
 
   // The synchroniser spends the first CLK edges after the release of rst_n with the
   // controller held in track, so the count starts at its depth. DRDY then still follows
@@ -89,8 +88,8 @@ module lodecyc_ctrl (
         dn  <= 1'b0;
       end else if (decide) begin
         raw <= raw_next;
-        up  <= (decision == 2'sd1);
-        dn  <= (decision == -2'sd1);
+        up  <= d_plus;
+        dn  <= d_minus;
         if (cycle == LastCycle) begin
           code <= to_code(raw_next);
           drdy <= 1'b1;
