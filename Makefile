@@ -2,7 +2,7 @@ SC_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 BUILD    := build/ctrl
 RTL      := rtl/lodecyc_ctrl.sv
 
-.PHONY: all ctrl benches layout layout_png convert crossings sweep test check clean
+.PHONY: all ctrl benches layout layout_png convert crossings sweep imposed test check clean
 
 all: ctrl benches layout
 
@@ -71,12 +71,18 @@ crossings: all
 sweep: all
 	python3 scripts/sweep.py
 
+# INL against an imposed CB/CA error, swapping on and off, model at tt
+imposed: all
+	signoff sim configs/model.toml imposed --corner tt -j 1
+	cp build/signoff/model.sim.imposed/spec/imposed/tt/imposed.csv doc/imposed.csv
+
 # TESTS
 test: all
 	iverilog -g2012 -o $(BUILD)/ctrl_correction_tb.vvp tests/ctrl_correction_tb.sv $(RTL)
 	vvp -n $(BUILD)/ctrl_correction_tb.vvp
 	python3 tests/test_convert.py
 	python3 tests/test_couplings.py
+	python3 tests/test_measure.py
 	tests/convert_target.sh
 
 # Every configuration in signoff/ runs whole, then the open items are printed.
