@@ -269,27 +269,25 @@ module lodecyc_model #(
         continue;
       end
       if (count != 2) $fatal(1, "lodecyc_model: '%s' needs one value: %s", name, line);
-      case (name)
-        "ca1":          begin units[0] = value[0]; found[0] = 1'b1; end
-        "ca2":          begin units[1] = value[0]; found[1] = 1'b1; end
-        "cb1":          begin units[2] = value[0]; found[2] = 1'b1; end
-        "cb2":          begin units[3] = value[0]; found[3] = 1'b1; end
-        "ch1":          begin units[4] = value[0]; found[4] = 1'b1; end
-        "ch2":          begin units[5] = value[0]; found[5] = 1'b1; end
-        "cx":           begin cx = value[0]; found[6] = 1'b1; end
-        "vos":          begin vos = value[0]; found[7] = 1'b1; end
-        "gain_out_0p5": begin inv_gain[0] = 1.0 / value[0]; found[8] = 1'b1; end
-        "gain_out_0p9": begin inv_gain[1] = 1.0 / value[0]; found[9] = 1'b1; end
-        "gain_out_1p3": begin inv_gain[2] = 1.0 / value[0]; found[10] = 1'b1; end
-        "vth_h":        begin vth_h = value[0]; found[11] = 1'b1; end
-        "vth_l":        begin vth_l = value[0]; found[12] = 1'b1; end
-        "noise_s":      begin noise_sigma[TRACK] = value[0]; found[13] = 1'b1; end
-        "noise_p1":     begin noise_sigma[PHASE1] = value[0]; found[14] = 1'b1; end
-        "noise_p2":     begin noise_sigma[PHASE2] = value[0]; found[15] = 1'b1; end
-        "noise_p3":     begin noise_sigma[PHASE3] = value[0]; found[16] = 1'b1; end
-        "noise_p4":     begin noise_sigma[PHASE4] = value[0]; found[17] = 1'b1; end
-        default: $fatal(1, "lodecyc_model: unknown parameter '%s'", name);
-      endcase
+      if (name == "ca1") begin units[0] = value[0]; found[0] = 1'b1; end
+      else if (name == "ca2") begin units[1] = value[0]; found[1] = 1'b1; end
+      else if (name == "cb1") begin units[2] = value[0]; found[2] = 1'b1; end
+      else if (name == "cb2") begin units[3] = value[0]; found[3] = 1'b1; end
+      else if (name == "ch1") begin units[4] = value[0]; found[4] = 1'b1; end
+      else if (name == "ch2") begin units[5] = value[0]; found[5] = 1'b1; end
+      else if (name == "cx") begin cx = value[0]; found[6] = 1'b1; end
+      else if (name == "vos") begin vos = value[0]; found[7] = 1'b1; end
+      else if (name == "gain_out_0p5") begin inv_gain[0] = 1.0 / value[0]; found[8] = 1'b1; end
+      else if (name == "gain_out_0p9") begin inv_gain[1] = 1.0 / value[0]; found[9] = 1'b1; end
+      else if (name == "gain_out_1p3") begin inv_gain[2] = 1.0 / value[0]; found[10] = 1'b1; end
+      else if (name == "vth_h") begin vth_h = value[0]; found[11] = 1'b1; end
+      else if (name == "vth_l") begin vth_l = value[0]; found[12] = 1'b1; end
+      else if (name == "noise_s") begin noise_sigma[TRACK] = value[0]; found[13] = 1'b1; end
+      else if (name == "noise_p1") begin noise_sigma[PHASE1] = value[0]; found[14] = 1'b1; end
+      else if (name == "noise_p2") begin noise_sigma[PHASE2] = value[0]; found[15] = 1'b1; end
+      else if (name == "noise_p3") begin noise_sigma[PHASE3] = value[0]; found[16] = 1'b1; end
+      else if (name == "noise_p4") begin noise_sigma[PHASE4] = value[0]; found[17] = 1'b1; end
+      else $fatal(1, "lodecyc_model: unknown parameter '%s'", name);
     end
     $fclose(fd);
 
