@@ -45,16 +45,16 @@ module lodecyc_ctrl (
   assign decide     = p1;
 
   // RSD DECISION
-  // The high comparator wins if both disagree, which a working stage never gives.
+  // cmp_h high with cmp_l low cannot come from a working stage, and it counts as D = +1.
   assign d_plus  = cmp_h;
   assign d_minus = !cmp_h && !cmp_l;
 
   // Each bit doubles the sum so far, which weighs D_k by 2^(10-k) after the tenth.
   assign raw_next = (raw <<< 1) + 12'(d_plus) - 12'(d_minus);
 
-  // The synchroniser spends the first CLK edges after the release of rst_n with the
-  // controller held in track, so the count starts at its depth. DRDY then still follows
-  // the 50th edge from the release, as every converter bench expects.
+  // The synchroniser takes the first CLK edges after the release of rst_n while the
+  // controller is held in track, so the count starts at its depth. DRDY then still
+  // follows the 50th edge from the release, as every converter bench expects.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       cycle <= 6'(SyncDepth);
