@@ -2,7 +2,7 @@ SC_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 BUILD    := build/ctrl
 RTL      := rtl/lodecyc_ctrl.sv
 
-.PHONY: all ctrl benches layout layout_png convert crossings sweep test check clean
+.PHONY: all ctrl benches layout layout_png convert crossings sweep datasheet_plots test check clean
 
 all: ctrl benches layout
 
@@ -70,6 +70,26 @@ crossings: all
 
 sweep: all
 	python3 scripts/sweep.py
+
+# DATASHEET PLOTS
+# Outside CI. The loop bench runs at 27 C as well, so the generator can hold the loop curve
+# to the bench's own figures at the same level and temperature.
+DATASHEET_RUNS := build/signoff/datasheet.sim
+
+datasheet_plots: all
+	signoff sim configs/datasheet.toml loop_curve --corner tt -j 1
+	signoff sim configs/datasheet.toml loop --corner tt --at temp=27 --samples 0 -j 1
+	signoff sim configs/datasheet.toml startup_curve --corner tt,ss_cold,ff_hot -j 1
+	signoff sim configs/datasheet.toml model_inl --corner tt --samples 2 -j 1
+	signoff sim configs/datasheet.toml model_sndr --corner tt -j 1
+	$(MAKE) imposed
+	python3 scripts/datasheet_plots.py \
+	  --loop-curve $(DATASHEET_RUNS).loop_curve/spec/loop_curve/tt \
+	  --loop-bench $(DATASHEET_RUNS).loop/spec/loop/tt_temp_27.0 \
+	  --startup $(DATASHEET_RUNS).startup_curve/spec/startup_curve \
+	  --model-inl $(DATASHEET_RUNS).model_inl/spec/model_inl/tt_sample_1 \
+	  --model-sndr $(DATASHEET_RUNS).model_sndr/spec/model_sndr/tt \
+	  --imposed doc/imposed.csv
 
 # TESTS
 test: all

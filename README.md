@@ -75,6 +75,8 @@ make check
 
 Three records are made outside CI and committed: `make crossings` writes `doc/crossings.md` (each block's shortest bench at four corners that cross process, supply, temperature and passives), `make sweep` writes `doc/dc_sweep.md` (sixteen levels converted at tt), and `make layout_png` draws `doc/sc_stage_layout.png`.
 
+`make datasheet_plots` runs the curve benches of `configs/datasheet.toml` and the model benches, then draws the plots of `doc/datasheet.md` into `doc/` with `scripts/datasheet_plots.py`. It is not part of CI and needs matplotlib, which CI does not install (`python3 -m pip install matplotlib`). The generator stops with an error when a run folder or a data file is missing or garbled.
+
 ## Files
 
 | Path | Contents |
@@ -83,9 +85,9 @@ Three records are made outside CI and committed: `make crossings` writes `doc/cr
 | `layout/` | the Magic scripts that draw the stage and the bias |
 | `lodecyc.spice` | the top level, with X joined to XIN |
 | `rtl/` | the controller in SystemVerilog and its d_cosim view for ngspice |
-| `scripts/` | controller synthesis and its translation to kit cells in SPICE, the one-level conversion, the couplings reader, the breakpoint generator and the generators of the records |
-| `benches/` | ngspice testbenches and the sequence check that the converter decks share |
-| `configs/` | configurations outside CI for the one-level conversion, the sweep and the crossings |
+| `scripts/` | controller synthesis and its translation to kit cells in SPICE, the one-level conversion, the couplings reader, the breakpoint generator and the generators of the records and the datasheet plots |
+| `benches/` | ngspice testbenches, the sequence check that the converter decks share and the curve decks of the datasheet |
+| `configs/` | configurations outside CI for the one-level conversion, the sweep, the crossings and the datasheet curves |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | the controller test, script tests, planted faults and directed cases |
-| `doc/` | design notes, the design review, the crossings and sweep records and the layout plot |
+| `doc/` | the datasheet and its plots, design notes, the design review, the crossings and sweep records and the layout plot |
