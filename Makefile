@@ -104,6 +104,7 @@ test: all
 	python3 tests/test_convert.py
 	python3 tests/test_couplings.py
 	python3 tests/test_measure.py
+	python3 tests/test_model.py
 	tests/convert_target.sh
 
 # Every configuration in signoff/ runs whole, then the open items are printed.
