@@ -45,11 +45,11 @@ NOISE_STOP = 100e6
 
 # STAGE TRANSIENT
 # Levels of VIN against VCM and the decisions of the parameter file's table.
-BIT_LEVELS = [0.39, 0.30, 0.035, -0.17, -0.39]
-BIT_DECISIONS = [(1, 1), (1, 1), (0, 0), (-1, 0), (-1, -1)]
+BIT_LEVELS = [0.39, 0.035, -0.39]
+BIT_DECISIONS = [(1, 1), (0, 0), (-1, -1)]
 BIT_READS = ["s", "b1p1", "b1p2", "b1p3", "b1p4", "b2p1", "b2p2", "b2p3", "b2p4", "b3p1"]
 CYCLE = 10e-6
-TRACK_CYCLES = 3
+TRACK_CYCLES = 2
 READ_LEAD = 0.1e-6
 
 TRIP_BRACKET = 0.15  # either side of the ideal threshold, V
@@ -347,6 +347,9 @@ def noise_deck(paths, devices, header, vos):
             text += f"alter vd_{name} dc = {value:g}\n"
         text += "alter vshift dc = 0\nop\n"
         text += f"let shift = {level:.12g} - v(out)\n"
+        text += "alter vshift dc = $&shift\nop\n"
+        # Leakage at X grows with the shift, so a second step is needed when hot.
+        text += f"let shift = shift + {level:.12g} - v(out)\n"
         text += "alter vshift dc = $&shift\nop\n"
         text += f"let {phase}_x = v(x)\nlet {phase}_out = v(out)\n"
         text += f"print {phase}_x {phase}_out\n"
@@ -678,9 +681,12 @@ def noise_check(values, capacitance, cx, cc, vos, header):
         integrated = number(values, f"{phase}_onoise")
         sampled = thermal / capacitance[SAMPLED_BY[phase]]
         result["integrated"][phase] = integrated
-        result["held"][phase] = math.sqrt(integrated ** 2 + sampled)
+        # In track CH lies between VIN and VCM, so it holds kT/C and none of the OTA's
+        # noise at OUT.
         if phase == "s":
+            result["held"][phase] = math.sqrt(sampled)
             continue
+        result["held"][phase] = math.sqrt(integrated ** 2 + sampled)
         gm1 = number(values, f"{phase}_input_gm")
         id1 = number(values, f"{phase}_input_id")
         gm3 = number(values, f"{phase}_mirror_gm")

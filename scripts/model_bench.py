@@ -45,7 +45,7 @@ def corner_vdd():
 
 def characterised(folder):
     import characterise
-    figures = characterise.characterise(folder)
+    figures = characterise.characterise(folder)["figures"]
     for name, value in figures.items():
         figure(name, value)
     path = os.path.join(folder, "model_params.txt")

@@ -110,7 +110,7 @@ class ParameterFileTest(unittest.TestCase):
         with self.assertRaises(characterise.CharacterisationError):
             characterise.format_parameters(parameters, self.header, "tt")
         parameters = known_parameters()
-        parameters["bit_run"] = parameters["bit_run"][:4]
+        parameters["bit_run"] = parameters["bit_run"][:2]
         with self.assertRaises(characterise.CharacterisationError):
             characterise.format_parameters(parameters, self.header, "tt")
 
