@@ -33,8 +33,8 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 GAIN_LEVELS = {"0p5": 0.5, "0p9": 0.9, "1p3": 1.3}
 GAIN_MIN = 1000.0
-SWEEP_SPAN = 0.002  # OUT either side of each level, V
-SWEEP_POINTS = 4
+SWEEP_SPAN = 0.012  # OUT either side of each level, V; twice the largest Vos
+SWEEP_POINTS = 12
 OPEN_LOOP_DRIVES = ["a_top_cm", "b_top_cm", "h_top_cm", "a_bot_cm", "b_bot_cm", "h_bot_in"]
 
 DC_RESISTANCE = 1e12  # X to OUT in the noise deck, corner near 0.2 Hz with 1 pF
