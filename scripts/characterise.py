@@ -347,9 +347,10 @@ def noise_deck(paths, devices, header, vos):
             text += f"alter vd_{name} dc = {value:g}\n"
         text += "alter vshift dc = 0\nop\n"
         text += f"let shift = {level:.12g} - v(out)\n"
-        text += "alter vshift dc = $&shift\nop\n"
-        # Leakage at X grows with the shift, so a second step is needed when hot.
-        text += f"let shift = shift + {level:.12g} - v(out)\n"
+        text += "alter vshift dc = $&shift\nset first_shift = $&shift\nop\n"
+        # Leakage at X grows with the shift, so a second step is needed when hot. Each op
+        # starts a new plot, so the first shift is carried in a variable.
+        text += f"let shift = $first_shift + {level:.12g} - v(out)\n"
         text += "alter vshift dc = $&shift\nop\n"
         text += f"let {phase}_x = v(x)\nlet {phase}_out = v(out)\n"
         text += f"print {phase}_x {phase}_out\n"
