@@ -77,6 +77,7 @@ test: all
 	vvp -n $(BUILD)/ctrl_correction_tb.vvp
 	python3 tests/test_convert.py
 	python3 tests/test_couplings.py
+	python3 tests/test_characterise.py
 	tests/convert_target.sh
 
 # Every configuration in signoff/ runs whole, then the open items are printed.

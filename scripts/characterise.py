@@ -38,6 +38,7 @@ SWEEP_POINTS = 4
 OPEN_LOOP_DRIVES = ["a_top_cm", "b_top_cm", "h_top_cm", "a_bot_cm", "b_bot_cm", "h_bot_in"]
 
 DC_RESISTANCE = 1e12  # X to OUT in the noise deck, corner near 0.2 Hz with 1 pF
+SHIFT_STEPS = 3  # the first op can leave OUT on a rail, where a step falls short
 X_TOLERANCE = 2e-3
 OUT_TOLERANCE = 20e-3
 NOISE_START = 1.0
@@ -56,6 +57,8 @@ TRIP_BRACKET = 0.15  # either side of the ideal threshold, V
 TRIP_HALVINGS = 10
 
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
+PREFIX = "characterise_"  # decks, logs and data share the run folder with the model benches
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa", "set numdgt=12"]
 
 ERROR_LINE = re.compile(r"^\s*Error\b|simulation\(s\) aborted|[Tt]imestep too small|"
                         r"singular matrix|no simulations run|\bfailed!")
@@ -295,7 +298,7 @@ VHOLD HOLD 0 {vcm}
     for key, level in sweep_levels(header).items():
         step = 2 * SWEEP_SPAN / SWEEP_POINTS
         text += (f"dc vtarget {level - SWEEP_SPAN:.12g} {level + SWEEP_SPAN:.12g} {step:.6g}\n"
-                 f"wrdata sweep_{key}.txt v(x) v(out)\n")
+                 f"wrdata {PREFIX}sweep_{key}.txt v(x) v(out)\n")
     text += "\n* CAPACITANCE OF X\n"
     for name in OPEN_LOOP_DRIVES:
         text += f"alter vd_{name} dc = 0\n"
@@ -346,8 +349,9 @@ def noise_deck(paths, devices, header, vos):
             value = header["vdd"] if name in PHASE_DRIVES[phase] else 0
             text += f"alter vd_{name} dc = {value:g}\n"
         text += "alter vshift dc = 0\nop\n"
-        text += f"let shift = {level:.12g} - v(out)\n"
-        text += "alter vshift dc = $&shift\nop\n"
+        for _ in range(SHIFT_STEPS):
+            text += f"let shift = @vshift[dc] + {level:.12g} - v(out)\n"
+            text += "alter vshift dc = $&shift\nop\n"
         text += f"let {phase}_x = v(x)\nlet {phase}_out = v(out)\n"
         text += f"print {phase}_x {phase}_out\n"
         for group in ("input", "mirror"):
@@ -358,7 +362,7 @@ def noise_deck(paths, devices, header, vos):
                 text += f"print {phase}_{group}_{parameter}\n"
         text += f"noise v(out) vin dec 20 {NOISE_START:g} {NOISE_STOP:g}\n"
         text += f"let {phase}_onoise = onoise_total\nprint {phase}_onoise\n"
-        text += f"setplot previous\nwrdata noise_{phase}.txt onoise_spectrum\n"
+        text += f"setplot previous\nwrdata {PREFIX}noise_{phase}.txt onoise_spectrum\n"
         text += "destroy all\n"
     text += ".endc\n.end\n"
     return text
@@ -560,17 +564,17 @@ def bit_deck(paths, devices, header, rows):
 # RUNS
 def run_deck(folder, name, text, seconds=None):
     began = time.time()
-    deck = os.path.join(folder, name + ".sp")
-    with open(deck, "w") as handle:
+    deck = PREFIX + name + ".sp"
+    with open(os.path.join(folder, deck), "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
-                            capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
+    with open(os.path.join(folder, PREFIX + name + ".log"), "w") as handle:
         handle.write(log)
     reason = log_error(log) or (result.returncode and f"exit status {result.returncode}")
     if reason:
-        raise CharacterisationError(f"{name}: ngspice failed ({reason}), see {name}.log")
+        raise CharacterisationError(f"{name}: ngspice failed ({reason}), "
+                                    f"see {PREFIX}{name}.log")
     if seconds is not None:
         seconds[name] = time.time() - began
     return parse_values(log)
@@ -720,6 +724,20 @@ def format_parameters(parameters, header, corner):
     return "\n".join(lines) + "\n"
 
 
+def write_spiceinit(folder):
+    """The run folder's .spiceinit: written if absent, else it must hold the same settings."""
+    path = os.path.join(folder, ".spiceinit")
+    if os.path.exists(path):
+        with open(path) as handle:
+            present = {line.strip() for line in handle}
+        lacking = [line for line in SPICEINIT[:3] if line not in present]
+        if lacking:
+            raise CharacterisationError(f"{path} lacks {', '.join(lacking)}")
+        return
+    with open(path, "w") as handle:
+        handle.write("\n".join(SPICEINIT) + "\n")
+
+
 def characterise(folder):
     """Simulate the blocks of the run, write folder/model_params.txt and return its items."""
     began = time.time()
@@ -738,9 +756,8 @@ def characterise(folder):
     with open(netlist_path) as handle:
         netlist = handle.read()
     devices = stage_devices(netlist)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=12\n")
-    cells_path = os.path.join(folder, "kit_cells.spice")
+    write_spiceinit(folder)
+    cells_path = os.path.join(folder, PREFIX + "kit_cells.spice")
     with open(cells_path, "w") as handle:
         handle.write(kit_cells(header["kit"], netlist))
     paths = {"header": header_path, "netlist": netlist_path, "cells": cells_path}
@@ -757,7 +774,7 @@ def characterise(folder):
     mims["open loop"] = mim_values(open_values, "open_loop")
     gains = {}
     for key, level in sweep_levels(header).items():
-        xin, out = read_sweep(os.path.join(folder, f"sweep_{key}.txt"))
+        xin, out = read_sweep(os.path.join(folder, f"{PREFIX}sweep_{key}.txt"))
         where, gain = crossing(xin, out, level)
         if key in GAIN_LEVELS:
             gains[key] = gain

@@ -83,9 +83,9 @@ Three records are made outside CI and committed: `make crossings` writes `doc/cr
 | `layout/` | the Magic scripts that draw the stage and the bias |
 | `lodecyc.spice` | the top level, with X joined to XIN |
 | `rtl/` | the controller in SystemVerilog and its d_cosim view for ngspice |
-| `scripts/` | controller synthesis and its translation to kit cells in SPICE, the one-level conversion, the couplings reader, the breakpoint generator and the generators of the records |
+| `scripts/` | controller synthesis and its translation to kit cells in SPICE, the one-level conversion, the couplings reader, the breakpoint generator, the characterisation that writes the model's parameter file and the generators of the records |
 | `benches/` | ngspice testbenches and the sequence check that the converter decks share |
-| `configs/` | configurations outside CI for the one-level conversion, the sweep and the crossings |
+| `configs/` | configurations outside CI for the one-level conversion, the sweep, the crossings and the characterisation |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | the controller test, script tests, planted faults and directed cases |
 | `doc/` | design notes, the design review, the crossings and sweep records and the layout plot |

@@ -54,3 +54,13 @@ These notes keep each design failure met while building the converter, with its 
 - **A conversion takes more than a minute of one core.** The first 550 us of the convert deck (reset and one whole conversion) took 95 to 100 s of an idle core with breakpoints at every CLK falling edge. With the windows at the strobes alone and one kit inverter on each controller port in place of a buffer it takes 69.6 s at tt, 67.3 s at ss_cold and 80.8 s at ff_hot, with the same codes. 62% of the time points now fall in the 50 ns after each rising CLK edge, where the phase generator switches, device evaluation takes 73% of the time, and ngspice holds trtol at 1 in any circuit with an XSPICE device. Faster settings moved the codes and were dropped: xtrtol=2 halves the time but gives 512 and 896 at ff_hot where trtol 1 and a reltol 1e-4 reference give 513 and 897, bypass saves 27% but moves residues by up to 74 uV at the input, and chgtol 1e-13 or a 1 us print step turn the 1.2 V code into 896. The d_cosim delay stays at 1 ns, set explicitly, because 0.3 ns gave time-reversal errors in the Icarus interface. The minute of the plan is not met and stands in the pending list.
 - **Controller on kit cells lost a counter bit.** In the supply bench at tt, neither the converter's controller nor its replica raised DRDY after the 50th CLK edge, and the sequence check counted one missing rise. The replica's cycle counter went from 39 to 32 at the 40th edge, where bit 3 rose to 1.4 V and fell back within 0.3 ns. The replica's CLK, RST_N and supply were clean to within 8 mV. The same gate netlist alone, with the same models and clock edges of 2, 5 and 10 ns, counted right, and the Verilog gate netlist in Icarus counted right, so the netlist is sound and the failure is numerical. The runs of the bench at tt give no single cure. Without breakpoints it failed every time, and so did Gear (which also moved the supply current to 11 uA), trtol at 1, chgtol at 1e-16 and a kit clock buffer in front of the flip-flops. With breakpoints every 0.05, 0.1 or 0.2 ns for 2 to 4 ns from each rising CLK edge it counted right in all five runs with the replica. Without the replica the 0.1 ns windows still lost one count, and so did windows of 20 ps, while reltol at 1e-4 or bench clock edges of 0.2 ns counted right. The supply bench keeps windows of 0.1 ns for 3 ns (scripts/strobe_steps.py), with which CI counted right, and its row holds the count at 0. The cause is not found, so a change to the supply deck must be checked against its sequence row.
 - **Icarus limits in the controller test.** Icarus rejects unpacked structures, and a wait on a DRDY edge missed the edge that comes in the same time step as the last φ1. The test uses plain arrays and waits on the level.
+
+## Model characterisation
+
+`scripts/characterise.py` runs on the extracted stage and bias with the other blocks on their schematics. The figures below are from its runs at tt, ss_cold and ff_hot without mismatch.
+
+- **DC sweeps solved every point from scratch.** With ngbehavior=hsa, which the sign-off benches use and which the mismatch draws depend on, ngspice runs a whole operating point for each point of a .dc, at 90 to 400 iterations a point. A sweep of XIN over ±50 mV in 2000 points took 90 s. The open-loop deck now sweeps the target of a follower loop on XIN, five points 1 mV apart around each level of OUT, which takes 4 to 9 s. The loop goes through a tanh, because a plain difference also has a solution with XIN above VDD, where the sweep landed at every point.
+- **Stage transient off by up to 1.5 mV at the default reltol.** Against a run at reltol 1e-5, the residues read 0.2 to 1.5 mV away at the default 1e-3, and about 210 uV away at 2e-4 and 3e-4, from the first phase 1 on. X and H_TOP ring against each other under the trapezoidal rule after the strobe. Breakpoints every 1 to 4 ns at each phase edge and strobe, chgtol at 1e-16 and Gear at the default reltol all left 200 uV or more. At reltol 1e-4 the residues are within 8 uV of 1e-5, so the stage transient runs there, and it takes 140 to 175 s of the 180 to 212 s of a characterisation, against the minute of the plan.
+- **Trip search shortened.** The trip deck holds the whole fixture (stage, bias and phase generator as well), so each strobe costs about ten times its time in the trip bench. A single strobe 5 ns after the operating point, read at 14 ns with the same 100 ps step, gives the trip points of the 0.3 us runs (1.00278 and 0.80161 V at tt) in 20 runs of 1 s.
+- **Leakage on the X island.** Through the noiseless 1 TOhm DC path of the noise deck, leakage into X moved OUT by 17 mV at tt, and at ss_cold one correction still left OUT on the rail in phases 2 and 4. The deck shifts the path three times until OUT sits at its level, and checks X and OUT before any figure.
+- **Sampled noise above the review's formula.** The integrated noise at OUT in phase 1 is 186 uV at tt and 203 uV at ff_hot, against 88 and 99 uV from n(1 + gm3/gm1)kT/(βCc). At ff_hot the input pair gives 121 uV of it, the 18 sink devices at OUT 96 uV, the mirror 68 uV, the on switches 60 uV, the nulling resistor 58 uV, the second stage 55 uV and the bias 48 uV. The formula counts only the pair and the mirror, and even these give 139 uV at OUT, 40% above its one-pole bandwidth. With kT/C on both sides the largest difference over phases 1 to 4 is 80% at tt, 103% at ss_cold and 74% at ff_hot.
