@@ -39,7 +39,8 @@ def need_file(path):
 def read_table(path, columns, separator=None):
     need_file(path)
     with open(path) as handle:
-        lines = [line for line in handle.read().splitlines() if line.strip()]
+        lines = [line for line in handle.read().splitlines()
+                 if line.strip() and not line.startswith("#")]
     if not lines:
         raise DataError(f"{path} is empty")
     header = [name.strip() for name in lines[0].split(separator)]
@@ -69,7 +70,11 @@ def read_csv(path, columns):
 
 def read_figures(folder):
     figures = {}
-    with open(need_file(os.path.join(folder, "run.log"))) as handle:
+    # A deck's run writes run.log, a command bench's command.log.
+    log = os.path.join(folder, "run.log")
+    if not os.path.exists(log):
+        log = os.path.join(folder, "command.log")
+    with open(need_file(log)) as handle:
         for line in handle:
             match = FIGURE.match(line.strip())
             if match:
@@ -161,7 +166,11 @@ def crossing(frequency, magnitude, angle):
 
 
 def loop_bench_line(folder):
-    with open(need_file(os.path.join(folder, "run.log"))) as handle:
+    # A deck's run writes run.log, a command bench's command.log.
+    log = os.path.join(folder, "run.log")
+    if not os.path.exists(log):
+        log = os.path.join(folder, "command.log")
+    with open(need_file(log)) as handle:
         for line in handle:
             match = LOOP_LINE.match(line.strip())
             if match:
