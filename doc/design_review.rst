@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reading and hand calculation against the specification. Each finding below was fixed in the plan. The last column names the test or run that covers it, or says plainly that its test is not built yet. A second reading of the plan added findings 11 and 12.
+The plan was reviewed before any circuit was designed, by reading and hand calculation against the specification. Each finding below was fixed in the plan. The last column names the test or run that covers it, and says plainly where that test misses. A second reading of the plan added findings 11 and 12.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - Loop gain checked at one output level misses an OTA of 80 dB at 0.9 V and 60 dB at 0.5 and 1.3 V, whose INL is 1.36 LSB.
      - major
      - The loop bench holds OUT at 0.5, 0.9 and 1.3 V and prints the lowest gain and margin. The model takes the gain as a function of OUT, and the agreement bench adds conversions of 0.51 and 1.29 V.
-     - The loop bench at every corner and at 0 and 70 C. The model and the agreement bench are not built yet.
+     - The loop bench at every corner and at 0 and 70 C. The model takes the open-loop gain at OUT of 0.5, 0.9 and 1.3 V from the characterisation of each run (scripts/characterise.py) and interpolates it in OUT. The agree bench converts 0.6, 1.2, 0.51 and 1.29 V on transistors with the extracted stage and in the model at each corner (rows model_agreement and model_agreement_ends, at most 1 LSB).
    * - 4
      - The OTA offset sits at X while CA and CH sample against VCM, so both thresholds move by 4·Vos. With 8 mV of offset and a comparator 75 mV high, the residue passes Vref and the INL is 8.9 LSB.
      - major
      - The 100 mV of redundancy is split into 60 mV for comparator, ladder and kickback, and 40 mV for 4·Vos and net injection. Vos is at most 8 mV, and 6 mV since finding 17. The model applies Vos at X in every phase.
-     - The project row stage_offset holds the offset from the loop bench over mismatch samples. The directed model runs are not built yet.
+     - The project row stage_offset holds the offset from the loop bench over mismatch samples. The model applies Vos at X in every phase. The model_cases bench runs an ideal stage with both trip points 60 mV off in the same and in opposite directions and Vos at ±8 mV, and rows residue_directed and missing_codes_directed hold the cases whose residue leaves Vref and the missing codes at 0. A run with a trip point 100 mV off gave 338 missing codes, so the cases do see a failure.
    * - 5
      - A ladder of 0.25 uA has taps of about 0.75 MOhm. A strobe throws 1 to 1.5 fC onto each tap and moves it by about 65 mV.
      - major
@@ -41,17 +41,17 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - The noise budget counted kT/C only. The OTA adds about 180 uV in φ4 at 70 C with a Cc of 0.5 pF, which loses the 59 dB stretch row.
      - major
      - Cc is about 1.5 pF, with the tail and second stage scaled to keep speed and slew.
-     - The stage uses a Cc of 1.5 pF. The noise characterisation and model_sndr at ff_hot come with the model and are not built yet.
+     - The characterisation runs closed-loop .noise of the stage in each phase, adds kT/C of the capacitor that samples, and model_sndr runs with that noise at every corner (row sndr). Its project row noise_formula compares the integrated noise of phases 1 to 4 at ff_hot with the formula. It reads 73.5%, against 25% allowed, because the sinks on OUT, the switches, the nulling resistor, the second stage and the bias add noise that the formula leaves out (design notes, model characterisation). The row is missed and listed in signoff/pending.
    * - 7
      - A 249.5 Hz tone is 510.976 bins of a 4096-point record, so an ideal quantizer reads 27 dB with a rectangular window.
      - major
      - The tone is 511·2000/4096 = 249.51171875 Hz, with a rectangular window.
-     - The test of the SNDR measurement (an ideal 10-bit quantizer at −1 dBFS reads 61.0 ± 0.2 dB) comes with the model and is not built yet.
+     - tests/test_measure.py: an ideal 10-bit quantizer at −1 dBFS reads 60.95 dB and at half amplitude 54.9 dB, the wrong bin reads below 0 dB, and a missing, garbled or out-of-range record fails. model_sndr uses 4096 codes of 249.51171875 Hz with a rectangular window.
    * - 8
      - A planted CH at a tenth of its size gives an SNDR of 55.7 to 56.7 dB and may pass. The real MIM draws show a no-swap INL of only 0.05 to 0.14 LSB.
      - major
      - The planted fault draws a CH unit with a side ten times too short. The datasheet adds INL against an imposed CB/CA error of 0 to 1%.
-     - Comes with the model. The fault and the imposed-error sweep are not built yet.
+     - The fault fault_ch_unit (tests/faults/ch_unit_short.patch) draws one CH unit 15.8 by 2 um, the kit's shortest side, in the schematic and the layout, and LVS still matches. CH is two units here, so CH falls only from 895 to 505 fF at ff_hot, and the model's SNDR moves from 56.79 to 56.46 dB, which the sndr row does not catch. The fault stays in as a listed miss in signoff/pending. ``make imposed`` sweeps an imposed CB/CA error of 0 to 1% in both modes (doc/imposed.csv and the datasheet's plot): the INL stays at 0.06 LSB with swapping and reaches 1.62 LSB without.
    * - 9
      - Minimum switches at ss_cold are 0.1 to 0.25 MOhm at 0.9 V, which adds a pole inside the φ1 loop and misses φ4 settling.
      - minor
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - The first φ1 adds Vos to the input and each bit adds 4·Vos plus injection, so the input-referred offset can reach 48 mV. A −1 dBFS sine leaves 43.5 mV to full scale, so its peaks clip and the SNDR falls near 50 dB. The sndr row runs without mismatch and would not see it.
      - major
      - The total input-referred offset (5·Vos plus all injection) is held within 40 mV over corners and 3σ of mismatch, and model_sndr runs with the offset at that limit in both signs.
-     - The convert bench holds the converter's own offset within ±51 LSB (40 mV) by mean and three sigma over five draws (row input_offset). model_sndr at the limit in both signs comes with the model and is not built yet.
+     - The convert bench holds the converter's own offset within ±51 LSB (40 mV) by mean and three sigma over five draws (row input_offset). model_sndr shifts the sine so that the total input-referred offset is +40 mV and −40 mV (rows sndr_offset_plus and sndr_offset_minus, at least 56 dB; 56.72 and 56.77 dB at ff_hot).
 
 Review of the first converter
 -----------------------------
@@ -96,7 +96,7 @@ The first converter (schematics with wire-load estimates, cosimulated controller
      - In the 0.7371 V conversion the φ1 sample of OUT exceeded the φ3 sample by 103 to 144 uV in eight bits and by 272 uV in the bit whose residue sat 1.6 mV above VTH_L. The kick bench's 0.97 V input puts no residue near a threshold.
      - major
      - The kick bench now runs at tolerances where its figure has converged (a copy ten times tighter moved it by 0.3 uV). The second attempt opened a_top_x first at the end of φ2 and brought the schematic to 8 uV, but the extracted stage read 179 uV at tt. Runs on the extraction with one group of couplings taken out at a time traced that to the open reset switch (OUT to X), a neighbouring drive on H_TOP, the floating B_BOT lanes and X beside its own switch drives. The reset switch became a tee with its middle held at VCM, VSS fences went between the switches and around the B_BOT lanes, and X moved to the quiet rail of its switches. The extracted stage then reads 41.8 uV at tt, 35.0 uV at ss_cold and 71.6 uV at ff_hot.
-     - The kick bench adds first bits whose residue lies within 2 mV of each threshold, and row sample_match holds the largest difference to 50 uV at every corner on the extracted stage. It is still missed at ff_hot after three attempts and stands in signoff/pending with its best figures.
+     - The kick bench adds first bits whose residue lies within 2 mV of each threshold, and row sample_match holds the largest difference to 50 uV at every corner on the extracted stage. It is still missed at ff_hot after three attempts and stands in signoff/pending with its best figures. The model takes the difference through the charge that each phase start adds to the X island, fitted from a transient of the extracted stage (scripts/characterise.py, bit_run), so the charges at the start of φ1 and φ3 differ as the stage's do.
    * - 15
      - One cosimulated conversion took 95 s of a core, and CI already took 16 minutes on 8 cores before the extracted stage and the model.
      - major
@@ -126,12 +126,12 @@ The Layout section, the crossings and sequence-check paragraphs and the Comparat
      - Vos at 8 mV and 8 mV of injection give an input-referred offset of 5·8 + 8 = 48 mV, so a −1 dBFS sine clips and an ideal quantizer on the SNDR record reads 50 dB, while model_sndr only imposes ±40 mV.
      - major
      - Vos is held to 6 mV, so 5·Vos takes 30 mV and injection 10 mV of the 40 mV.
-     - Project row stage_offset at 6 mV over five draws at every corner. The shift bench measures the residue shift c of one bit with D = 0 from v = 0 (4·Vos and the net injection together), held within ±40 mV by mean and three sigma over five draws at every corner (row residue_shift). The convert bench's offset is held within ±51 LSB over its five draws (row input_offset). model_sndr at ±40 mV comes with the model.
+     - Project row stage_offset at 6 mV over five draws at every corner. The shift bench measures the residue shift c of one bit with D = 0 from v = 0 (4·Vos and the net injection together), held within ±40 mV by mean and three sigma over five draws at every corner (row residue_shift). The convert bench's offset is held within ±51 LSB over its five draws (row input_offset). model_sndr runs with the total input-referred offset at +40 mV and −40 mV (rows sndr_offset_plus and sndr_offset_minus).
    * - 18
      - The common centroid protects the CA to CB ratio, which the swap cancels anyway. A coupling from a top-plate net to OUT or to a bottom plate that follows OUT is not cancelled, about 0.1% of stage gain per fF. With 0.5 fF from each top plate to each foreign bottom plate the INL is 0.32 LSB, which the agreement codes do not show.
      - major
      - Each capacitor's top plates run in their own channel with VSS on both sides, over no other unit, and OUT and the bottom-plate feeds stay off them.
-     - The couplings bench reads the coupling capacitors of the extracted stage (scripts/couplings.py, with tests in tests/test_couplings.py for a known netlist, one with no coupling capacitor and a garbled one), and row top_plate_coupling holds the total from each top-plate net to OUT and to the bottom plates to 0.5 fF.
+     - The couplings bench reads the coupling capacitors of the extracted stage (scripts/couplings.py, with tests in tests/test_couplings.py for a known netlist, one with no coupling capacitor and a garbled one), and row top_plate_coupling holds the total from each top-plate net to OUT and to the bottom plates to 0.5 fF. The model fits a gain of each bit and of the first sample from the same transient of the extracted stage, which carries whatever coupling the swap does not cancel.
    * - 19
      - A decision-dependent drive (a_bot_refp, a_bot_refn, a_bot_cm) coupled to A_TOP leaves charge that CB keeps while A_TOP is reset in φ3. 0.5 fF from a_bot_refp to A_TOP gives an INL of 0.59 LSB and a span of 767.
      - major
