@@ -109,12 +109,20 @@ test: all
 	python3 tests/test_characterise.py
 	tests/convert_target.sh
 
-# Every configuration in signoff/ runs whole, then the open items are printed.
-check: test
-	@status=0; \
+# Every configuration in signoff/ runs whole, all at once and beside the tests, and each
+# prints its log when done. Then the run time of every bench run and the open items are printed.
+check: all
+	@mkdir -p build/check; pids=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  echo; cat build/check/$${entry#*:}.log; \
 	done; \
 	echo; scripts/bench_times.sh; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \

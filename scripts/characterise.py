@@ -741,8 +741,11 @@ def write_spiceinit(folder):
         handle.write("\n".join(SPICEINIT) + "\n")
 
 
-def characterise(folder):
-    """Simulate the blocks of the run, write folder/model_params.txt and return its items."""
+def characterise(folder, noise=True):
+    """Simulate the blocks of the run, write folder/model_params.txt and return its items.
+
+    Without noise the noise items are written as 0, for benches that run the model silent.
+    """
     began = time.time()
     folder = os.path.abspath(folder)
     try:
@@ -788,8 +791,10 @@ def characterise(folder):
         raise CharacterisationError(f"capacitance of X {cx:.4g} F out of range")
 
     # NOISE
-    noise_values = run_deck(folder, "noise", noise_deck(paths, devices, header, vos), seconds)
-    mims["noise"] = mim_values(noise_values, "noise")
+    if noise:
+        noise_values = run_deck(folder, "noise", noise_deck(paths, devices, header, vos),
+                                seconds)
+        mims["noise"] = mim_values(noise_values, "noise")
 
     # TRIP POINTS
     trip_values = run_deck(folder, "trip", trip_deck(paths, devices, header), seconds)
@@ -810,7 +815,9 @@ def characterise(folder):
                                         "open loop deck, so the draws do not match")
     capacitance = {key: reference[f"{key}1"] + reference[f"{key}2"]
                    for key in ("ca", "cb", "ch")}
-    check = noise_check(noise_values, capacitance, cx, reference["cc"], vos, header)
+    check = None
+    if noise:
+        check = noise_check(noise_values, capacitance, cx, reference["cc"], vos, header)
 
     parameters = {unit: reference[unit] for unit in UNITS}
     parameters.update({"cx": cx, "vos": vos, "vth_h": number(trip_values, "trip_h", "trip"),
@@ -818,9 +825,12 @@ def characterise(folder):
     for key, gain in gains.items():
         parameters[f"gain_out_{key}"] = gain
     for phase in PHASES:
-        parameters[f"noise_{phase}"] = check["held"][phase]
+        parameters[f"noise_{phase}"] = check["held"][phase] if noise else 0.0
     parameters["bit_run"] = bit_rows(bit_values, rows)
     text = format_parameters(parameters, header, corner)
+    if not noise:
+        text = text.replace(f"# {NOISE_NOTE}", "# noise items are 0: this bench runs the model "
+                            "without noise")
     with open(os.path.join(folder, "model_params.txt"), "w") as handle:
         handle.write(text)
 
@@ -833,16 +843,17 @@ def characterise(folder):
                     "cc_ff": reference["cc"] * 1e15})
     for unit in UNITS:
         figures[f"{unit}_ff"] = reference[unit] * 1e15
-    for phase in PHASES:
-        figures[f"held_noise_{phase}_uv"] = check["held"][phase] * 1e6
-    errors = []
-    for phase in PHASES[1:]:
-        integrated = check["integrated"][phase]
-        figures[f"noise_{phase}_uv"] = integrated * 1e6
-        figures[f"formula_{phase}_uv"] = check["formula"][phase] * 1e6
-        figures[f"formula_ota_{phase}_uv"] = check["formula_ota"][phase] * 1e6
-        errors.append(abs(integrated / check["formula"][phase] - 1) * 100)
-    figures["noise_formula_error_pct"] = max(errors)
+    if noise:
+        for phase in PHASES:
+            figures[f"held_noise_{phase}_uv"] = check["held"][phase] * 1e6
+        errors = []
+        for phase in PHASES[1:]:
+            integrated = check["integrated"][phase]
+            figures[f"noise_{phase}_uv"] = integrated * 1e6
+            figures[f"formula_{phase}_uv"] = check["formula"][phase] * 1e6
+            figures[f"formula_ota_{phase}_uv"] = check["formula_ota"][phase] * 1e6
+            errors.append(abs(integrated / check["formula"][phase] - 1) * 100)
+        figures["noise_formula_error_pct"] = max(errors)
     for name, value in seconds.items():
         figures[f"{name}_seconds"] = value
     figures["characterise_seconds"] = time.time() - began

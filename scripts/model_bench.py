@@ -15,7 +15,7 @@ SOURCES = ["model/model_run.sv", "model/lodecyc_model.sv", "rtl/lodecyc_ctrl.sv"
 VCM = 0.9
 VREF = 0.4
 RAMP_MARGIN = 0.045  # past each end, the 40 mV offset budget and some
-STEPS_PER_LSB = 16
+STEPS_PER_LSB = 10
 SINE_COUNT = 4096
 SINE_BIN = 511  # 249.51171875 Hz at 2 kS/s, coherent
 SINE_AMPLITUDE = VREF * 10 ** (-1 / 20)
@@ -43,9 +43,9 @@ def corner_vdd():
     return float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
 
-def characterised(folder):
+def characterised(folder, noise=True):
     import characterise
-    figures = characterise.characterise(folder)["figures"]
+    figures = characterise.characterise(folder, noise=noise)["figures"]
     for name, value in figures.items():
         figure(name, value)
     path = os.path.join(folder, "model_params.txt")
@@ -264,7 +264,8 @@ def main():
         if which == "cases":
             bench_cases(folder)
         else:
-            benches[which](folder, characterised(folder))
+            # Only the SNDR bench runs the model with noise, so only it characterises noise.
+            benches[which](folder, characterised(folder, noise=(which == "sndr")))
     except (BenchError, measure.RecordError, subprocess.SubprocessError, OSError,
             KeyError) as problem:
         print(f"error: {problem}", file=sys.stderr)

@@ -25,7 +25,7 @@ One switched-capacitor stage resolves 1.5 bits per clock-phase group, and the co
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone, which runs `signoff run` on `signoff/lodecyc.toml` and `signoff/sc_stage.toml`. The stage and the bias are simulated from their extracted layouts in every bench that holds them. The ladder, the comparators and the phase generator are simulated from their schematics, and the controller is cosimulated from its RTL, except in the supply bench, which runs it as kit standard cells. None of the figures comes from the model, which is not built yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every run writes the full table to `build/signoff/lodecyc/spec/table.md`, and `signoff/pending` lists what is not met or not built.
+The figures below come from one run of `.ci/run` on a clean clone, which runs `signoff run` on `signoff/lodecyc.toml` and `signoff/sc_stage.toml`. The stage and the bias are simulated from their extracted layouts in every bench that holds them. The ladder, the comparators and the phase generator are simulated from their schematics, and the controller is cosimulated from its RTL, except in the supply bench, which runs it as kit standard cells. The rows marked "model" come from the real-number model (`model/lodecyc_model.sv`), which takes its parameters from block simulations of the same corner and mismatch draw in each run, and the controller rows from the RTL in Icarus and from its OpenROAD flow. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every run writes the full table to `build/signoff/lodecyc/spec/table.md`, and `signoff/pending` lists what is not met or not built.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench | View |
 |---|---|---|---|---|---|---|
@@ -51,8 +51,23 @@ The figures below come from one run of `.ci/run` on a clean clone, which runs `s
 | Phase 1 against phase 3 sample of OUT | 41.8 uV | 35.0 uV | 71.6 uV | at most 50 uV (own, missed) | kick | extracted stage |
 | Coupling from a top-plate net to OUT and the bottom plates | 0.0015 fF | | | at most 0.5 fF (own) | couplings | extracted |
 | Coupling from a reference drive to A_TOP | 0 fF | | | at most 0.1 fF (own) | couplings | extracted |
+| INL, endpoint fit, swapping on, ten mismatch draws | INL_TT | INL_SS | INL_FF | at most 1 LSB | model_inl | model |
+| INL of the same draws with swapping off | NOSWAP_TT | NOSWAP_SS | NOSWAP_FF | reported | model_inl | model |
+| SNDR, 249.5 Hz sine at −1 dBFS, with the estimated noise | SNDR_TT | SNDR_SS | SNDR_FF | at least 56 dB (59 dB stretch, missed) | model_sndr | model |
+| SNDR with the input-referred offset at +40 and −40 mV | OFF_TT | OFF_SS | OFF_FF | at least 56 dB (own) | model_sndr | model |
+| Model against transistor codes, 0.6 and 1.2 V | AGREE_TT | AGREE_SS | AGREE_FF | at most 1 LSB | agree | model, extracted stage |
+| Model against transistor codes, 0.51 and 1.29 V | ENDS_TT | ENDS_SS | ENDS_FF | at most 1 LSB (own) | agree | model, extracted stage |
+| Integrated noise of phases 1 to 4 against the review's formula | | | FORMULA_FF | at most 25% (own, missed) | model_sndr | extracted |
+| Directed cases: residues past Vref, missing codes | 0, 0 | | | 0 (own) | model_cases | model |
+| Failed checks of the controller bench, unknown outputs after reset | 0, 0 | | | 0 | ctrl_sim | model and RTL |
+| Routing violations of the controller | 0 | | | 0 | ctrl_flow | routed controller |
+| Worst slack of the controller at the slow and the fast corner, 5% derate | 0.755 and 0.107 ns | | | at least 0 | ctrl_flow | routed controller |
 
 "Extracted" marks a bench of the stage or the bias alone on its extraction, and "extracted stage" a bench of the whole converter, with the other blocks on their schematics. The controller takes 0.05 uA of the supply current, measured on a replica on its own supply in the same run.
+
+The routed controller holds 178 cells (2,085 um² of cells) on a die of 76.9 × 76.9 um, from the kit's stock OpenROAD flow on sky130hd (`scripts/ctrl_flow.py`), which takes under two minutes of one core. Its slack at the slow corner is the hold slack, because a 10 us clock leaves setup thousands of nanoseconds to spare.
+
+The model's noise is an estimate from closed-loop .noise of the stage in each phase plus kT/C of the capacitor that samples, because ngspice has no periodic noise analysis. The INL runs are taken without noise. The model follows the charge equations of the stage, with the capacitor units as each draw gives them, the X-node capacitance, the OTA gain at three levels of OUT, Vos at X in every phase and both comparator trip points, and it fits the charge that each phase start adds and the gain of a bit and of the first sample to a transient of the extracted stage. A parameter turns swapping off, which gives the plain flip-around stage with the same draws.
 
 The extraction moves a few figures against the schematic. Before the last change of the switch row, the loop bench read 83.6 dB at tt on the extraction against 83.9 dB on the schematic that repeats the drawn fingers, and the present extraction reads 83.5 dB. X carries 29.7 fF of extracted capacitance against the 15 fF estimate that the schematic held before layout. The offset of the converter moved from +1 LSB on the schematic to +2 LSB at tt. The kick bench reads 7.1 uV at ff_hot on the schematic and 71.6 uV on the extracted stage, which the design notes trace to couplings between the top plates and the switch drives. The schematic figures come from earlier runs of the same benches, recorded in the design notes.
 
@@ -73,7 +88,7 @@ make check
 
 `make convert` builds the controller views and the layout, converts the level given (0.5 to 1.3 V) once on transistors at tt with the extracted stage, and prints the code, the ideal code and the run time, in about a minute and a half. A level outside the range or not a number is refused before anything runs. `make check` runs the controller and script tests and the target test, then `signoff run` on each configuration in `signoff/`, prints the run time of every bench run and then `signoff/pending`. Only a last line of SIGNOFF PASS from `signoff` means that a design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The continuous integration script `.ci/run` installs the Debian packages it needs and calls `make check`, which took 18 and 24 minutes on 8 cores in two clean-clone runs.
 
-Three records are made outside CI and committed: `make crossings` writes `doc/crossings.md` (each block's shortest bench at four corners that cross process, supply, temperature and passives), `make sweep` writes `doc/dc_sweep.md` (sixteen levels converted at tt), and `make layout_png` draws `doc/sc_stage_layout.png`.
+Four records are made outside CI and committed: `make crossings` writes `doc/crossings.md` (each block's shortest bench at four corners that cross process, supply, temperature and passives), `make sweep` writes `doc/dc_sweep.md` (sixteen levels converted at tt), `make imposed` writes `doc/imposed.csv` (the model's INL at tt against an imposed CB/CA error of 0 to 1%, with swapping on and off), and `make layout_png` draws `doc/sc_stage_layout.png`. The datasheet is `doc/datasheet.md`.
 
 `make datasheet_plots` runs the curve benches of `configs/datasheet.toml` and the model benches, then draws the plots of `doc/datasheet.md` into `doc/` with `scripts/datasheet_plots.py`. It is not part of CI and needs matplotlib, which CI does not install (`python3 -m pip install matplotlib`). The generator stops with an error when a run folder or a data file is missing or garbled.
 
@@ -84,7 +99,8 @@ Three records are made outside CI and committed: `make crossings` writes `doc/cr
 | `cells/` | one hand-written SPICE file for each analog block (bias, sc_stage, ladder, comparator, phases) |
 | `layout/` | the Magic scripts that draw the stage and the bias |
 | `lodecyc.spice` | the top level, with X joined to XIN |
-| `rtl/` | the controller in SystemVerilog and its d_cosim view for ngspice |
+| `rtl/` | the controller in SystemVerilog, its d_cosim view for ngspice and its OpenROAD flow setup (`rtl/flow/`) |
+| `model/` | the real-number model of the converter in SystemVerilog and the harness that converts a list of levels with it |
 | `scripts/` | controller synthesis and its translation to kit cells in SPICE, the one-level conversion, the couplings reader, the breakpoint generator, the characterisation that writes the model's parameter file, the model benches and their measurements, and the generators of the records and the datasheet plots |
 | `benches/` | ngspice testbenches, the sequence check that the converter decks share and the curve decks of the datasheet |
 | `configs/` | configurations outside CI for the one-level conversion, the sweep, the crossings, the characterisation, the imposed-error sweep and the datasheet curves |
