@@ -26,10 +26,14 @@ $(BUILD) build/benches:
 	mkdir -p $@
 
 # BENCH INPUTS
-benches: build/benches/strobe_steps.spice build/benches/fall_steps.spice build/benches/rise_steps.spice
+benches: build/benches/strobe_steps.spice build/benches/strobe_steps_fine.spice \
+  build/benches/fall_steps.spice build/benches/rise_steps.spice
 
 build/benches/strobe_steps.spice: scripts/strobe_steps.py | build/benches
 	python3 scripts/strobe_steps.py $@
+
+build/benches/strobe_steps_fine.spice: scripts/strobe_steps.py | build/benches
+	python3 scripts/strobe_steps.py --fine $@
 
 build/benches/fall_steps.spice: scripts/strobe_steps.py | build/benches
 	python3 scripts/strobe_steps.py --every-fall $@

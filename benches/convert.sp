@@ -40,7 +40,7 @@ CL0 c0 0 10f
 CLD drdy 0 10f
 
 * TIME STEP
-* Breakpoints every 4 ns through each strobe keep a rejected step from resetting a decided
+* Breakpoints every 8 ns through each strobe keep a rejected step from resetting a decided
 * StrongARM latch (scripts/strobe_steps.py). They follow the strobe times of the sequence
 * that the check below holds.
 .include $ROOT/build/benches/strobe_steps.spice

@@ -66,7 +66,7 @@ CRD rdrdy 0 10f
 * Breakpoints every 4 ns through each strobe keep a rejected step from resetting a decided
 * StrongARM latch (scripts/strobe_steps.py). They follow the strobe times of the sequence
 * that the check below holds.
-.include $ROOT/build/benches/strobe_steps.spice
+.include $ROOT/build/benches/strobe_steps_fine.spice
 
 * Short steps across every CLK rise keep the controller's flip-flops from losing a new state.
 .include $ROOT/build/benches/rise_steps.spice

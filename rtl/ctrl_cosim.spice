@@ -1,8 +1,8 @@
 .subckt ctrl VDD VSS CLK RST_N CMP_H CMP_L P_S P1 P2 P3 P4 UP DN CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DRDY
 
 * INPUT RECEIVERS
-* One inverter a port loads the nets and sharpens the edges as a buffer would, with half the
-* transistors to simulate. ctrl_cosim.sv takes the inputs inverted.
+* One inverter an input loads the nets and sharpens the edges as a buffer would.
+* ctrl_cosim.sv takes the inputs inverted.
 Xr_clk CLK VSS VSS VDD VDD clk_b sky130_fd_sc_hd__inv_1
 Xr_rst RST_N VSS VSS VDD VDD rst_b sky130_fd_sc_hd__inv_1
 Xr_cmph CMP_H VSS VSS VDD VDD cmph_b sky130_fd_sc_hd__inv_1
@@ -21,28 +21,11 @@ Actrl [d_clk d_rst d_cmph d_cmpl] [d_ps d_p1 d_p2 d_p3 d_p4 d_up d_dn
 * d_cosim cut steps back to before inputs that Icarus had already taken (time reversal errors).
 .model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/ctrl_cosim.vvp"] delay=1n
 
-* Output edges, inverted for the output inverters
+* OUTPUTS
+* The bridge drives each port itself. An inverter behind it cost two more transistors a port
+* in every Newton iteration. Ramps of 0.05 ns, as fast as that inverter's edges, moved the
+* one-level code of 0.73 V at ss_cold by one, where it lies on a code edge.
 Aout [d_ps d_p1 d_p2 d_p3 d_p4 d_up d_dn d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_drdy]
-+ [a_ps a_p1 a_p2 a_p3 a_p4 a_up a_dn a_c9 a_c8 a_c7 a_c6 a_c5 a_c4 a_c3 a_c2 a_c1 a_c0 a_drdy] ctrl_out
-.model ctrl_out dac_bridge out_low={vdd} out_high=0 out_undef={0.5*vdd} t_rise=0.4n t_fall=0.4n
-
-* OUTPUT DRIVERS
-Xd_ps a_ps VSS VSS VDD VDD P_S sky130_fd_sc_hd__inv_1
-Xd_p1 a_p1 VSS VSS VDD VDD P1 sky130_fd_sc_hd__inv_1
-Xd_p2 a_p2 VSS VSS VDD VDD P2 sky130_fd_sc_hd__inv_1
-Xd_p3 a_p3 VSS VSS VDD VDD P3 sky130_fd_sc_hd__inv_1
-Xd_p4 a_p4 VSS VSS VDD VDD P4 sky130_fd_sc_hd__inv_1
-Xd_up a_up VSS VSS VDD VDD UP sky130_fd_sc_hd__inv_1
-Xd_dn a_dn VSS VSS VDD VDD DN sky130_fd_sc_hd__inv_1
-Xd_c9 a_c9 VSS VSS VDD VDD CODE9 sky130_fd_sc_hd__inv_1
-Xd_c8 a_c8 VSS VSS VDD VDD CODE8 sky130_fd_sc_hd__inv_1
-Xd_c7 a_c7 VSS VSS VDD VDD CODE7 sky130_fd_sc_hd__inv_1
-Xd_c6 a_c6 VSS VSS VDD VDD CODE6 sky130_fd_sc_hd__inv_1
-Xd_c5 a_c5 VSS VSS VDD VDD CODE5 sky130_fd_sc_hd__inv_1
-Xd_c4 a_c4 VSS VSS VDD VDD CODE4 sky130_fd_sc_hd__inv_1
-Xd_c3 a_c3 VSS VSS VDD VDD CODE3 sky130_fd_sc_hd__inv_1
-Xd_c2 a_c2 VSS VSS VDD VDD CODE2 sky130_fd_sc_hd__inv_1
-Xd_c1 a_c1 VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__inv_1
-Xd_c0 a_c0 VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__inv_1
-Xd_drdy a_drdy VSS VSS VDD VDD DRDY sky130_fd_sc_hd__inv_1
++ [P_S P1 P2 P3 P4 UP DN CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 DRDY] ctrl_out
+.model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.2n t_fall=0.2n
 .ends

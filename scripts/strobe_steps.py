@@ -13,21 +13,27 @@ CONVERSION_US = 500.0
 # When ngspice rejects a step, the retry starts from the rejected solution. A long step that
 # spans the end of a strobe leaves the latch reset there, and the retry, with the strobe still
 # high and a step far longer than the latch's time constant, can settle the latch on its
-# metastable point or on the wrong side. Steps of at most 4 ns from the CLK fall until well
-# after the longest strobe keep every retry short enough to regenerate from the input.
+# metastable point or on the wrong side. Short steps from the CLK fall until well after the
+# longest strobe keep every retry short enough to regenerate from the input.
 WINDOW_NS = 250
-SPACING_NS = 4
+
+# After each breakpoint ngspice restarts at a tenth of the spacing and at most doubles its step,
+# so breakpoints every 8 ns leave no step longer than about 3.2 ns, with five time points in
+# each spacing. Steps of up to 6.4 ns (16 ns spacing) flipped latches. The supply deck and the
+# fall windows keep 4 ns, because their figures were settled with it.
+SPACING_NS = 8
+FINE_SPACING_NS = 4
 
 
 # The waveform repeats from the first strobe, one conversion later each time.
-def strobe_corners():
+def strobe_corners(spacing):
     points = [(0.0, 0)]
     for bit in range(BITS):
         start = FIRST_STROBE_US + BIT_US * bit
         if bit > 0:
             points.append((start - 0.01, 0))
-        for step in range(WINDOW_NS // SPACING_NS + 1):
-            points.append((start + step * SPACING_NS * 1e-3, step % 2))
+        for step in range(WINDOW_NS // spacing + 1):
+            points.append((start + step * spacing * 1e-3, step % 2))
     points.append((FIRST_STROBE_US + CONVERSION_US, 0))
     return points, FIRST_STROBE_US
 
@@ -37,8 +43,8 @@ def strobe_corners():
 def fall_corners():
     first = 10.0
     points = [(0.0, 0)]
-    for step in range(WINDOW_NS // SPACING_NS + 1):
-        points.append((first + step * SPACING_NS * 1e-3, step % 2))
+    for step in range(WINDOW_NS // FINE_SPACING_NS + 1):
+        points.append((first + step * FINE_SPACING_NS * 1e-3, step % 2))
     points.append((first + 10.0, 0))
     return points, first
 
@@ -64,13 +70,17 @@ def main():
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--every-fall", action="store_true")
     mode.add_argument("--every-rise", action="store_true")
+    mode.add_argument("--fine", action="store_true")
     args = parser.parse_args()
 
     name = "rise" if args.every_rise else "step"
     if args.every_rise:
         words, timing = rise_words()
     else:
-        points, repeat = fall_corners() if args.every_fall else strobe_corners()
+        if args.every_fall:
+            points, repeat = fall_corners()
+        else:
+            points, repeat = strobe_corners(FINE_SPACING_NS if args.fine else SPACING_NS)
         words = [f"{time:.3f}u {'1m' if level else '0'}" for time, level in points]
         timing = f"r={repeat:.3f}u"
 

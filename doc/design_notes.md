@@ -41,7 +41,7 @@ These notes keep each design failure met while building the converter, with its 
 
 - **Codes read one conversion late.** The convert bench read its codes 500 us after reset instead of after the first conversion that follows the 50 us reset. The read times now follow the reset.
 - **Gate-level controller too slow.** With a print step of 20 ns, ngspice limited its time step to it, and 560 us of the standard-cell controller took ten minutes. A print step of 0.5 to 1 us lets the step follow the edges, and the same run takes one minute. The converter decks also use the KLU solver, which is about 20% faster there.
-- **A decided StrongARM flipped late in its strobe.** In the first converter runs the high comparator saw OUT 100 mV above its threshold, decided correctly within 5 ns, and then flipped about 85 ns later with the strobe still high, so that bit took D = 0 where D = +1 was due. The cause is numerical. When ngspice rejects a time step, it retries from the rejected solution. A long step that spans the end of a strobe leaves the latch reset there, and the retry, with the strobe still high and a step far longer than the latch's time constant, lands Newton on the metastable point (both outputs near 0.78 V) or on the wrong side. The latch nodes hold less charge than chgtol, so the step control never sees them. A bench of the comparators, ladder and phase generator alone, with no XSPICE device, flipped 8 of 40 strobes at the default steps and none with breakpoints every 4 or 8 ns, while 16 ns gave 50 flips in 80 strobes. Gear of order 2 still flipped, extra capacitance on the latch nodes only moved the flips, and chgtol of 1e-16 cured it at three times the time points. The converter decks keep breakpoints every 4 ns for 250 ns from each strobe (scripts/strobe_steps.py), now at the ten strobe times of each conversion only, because the sequence check fails a run whose conversions do not keep to that timing.
+- **A decided StrongARM flipped late in its strobe.** In the first converter runs the high comparator saw OUT 100 mV above its threshold, decided correctly within 5 ns, and then flipped about 85 ns later with the strobe still high, so that bit took D = 0 where D = +1 was due. The cause is numerical. When ngspice rejects a time step, it retries from the rejected solution. A long step that spans the end of a strobe leaves the latch reset there, and the retry, with the strobe still high and a step far longer than the latch's time constant, lands Newton on the metastable point (both outputs near 0.78 V) or on the wrong side. The latch nodes hold less charge than chgtol, so the step control never sees them. A bench of the comparators, ladder and phase generator alone, with no XSPICE device, flipped 8 of 40 strobes at the default steps and none with breakpoints every 4 or 8 ns, while 16 ns gave 50 flips in 80 strobes. Gear of order 2 still flipped, extra capacitance on the latch nodes only moved the flips, and chgtol of 1e-16 cured it at three times the time points. The converter decks keep breakpoints every 8 ns (4 ns in the supply deck) for 250 ns from each strobe (scripts/strobe_steps.py), now at the ten strobe times of each conversion only, because the sequence check fails a run whose conversions do not keep to that timing.
 - **Block benches fed the stage from an ideal 50 nA.** The loop and switch benches drove IBIAS from a fixed current, so their figures did not follow the bias over corners and temperature. Both now use the bias block on its own supply.
 - **Phase-1 and phase-3 samples differ by more than 50 uV.** OUT just before the end of phase 1 and of phase 3 of the same bit differs by 110 to 140 uV at tt, 15 to 67 uV at ss_cold and 219 to 244 uV at ff_hot, where the design review expected the strobe kick to be the only difference. The kick itself is recovered to within 40 uV before CA takes its sample. The rest comes from the restore by CH, whose island in phase 3 takes the injection left on X by the switches that open at the end of phase 2, while in phase 1 it follows phase 4. Part of the difference changes from bit to bit and the rest is constant, so most of it enters the conversion as offset. At tt the figure has read 260, 145 and 140 uV in runs that differ only in the placement of the breakpoints and in read times a few ns apart, so part of it was numerical. The kick bench now runs at tighter tolerances, where the figure has converged (below).
 
@@ -52,5 +52,10 @@ These notes keep each design failure met while building the converter, with its 
   The stage now has a reset switch of two halves in series, whose middle node a shunt holds at VCM while they are open (sc_stage_reset). VSS fences on metal1 and metal2 separate neighbouring switches, VSS shields run on both sides of the B_BOT lanes and between the B_TOP and H_TOP turns, and X sits on the quiet rail of a_top_x, b_top_x and h_top_x. X has 29.7 fF of extracted capacitance, against 26.9 fF before. The kick bench on the extracted stage reads 41.8 uV at tt, 35.0 uV at ss_cold and 71.6 uV at ff_hot, so the row is met at tt and ss_cold and missed at ff_hot. On the schematic the same bench reads 7.1 uV at ff_hot. The kick bench runs at reltol 1e-5, abstol 1e-14, vntol 1e-8 and chgtol 1e-16, and a copy of the ff_hot run with each of them ten times tighter read 71.3 uV against 71.6 uV, so the figure has converged. With every coupling of X and H_TOP to other signal nets taken out of the ff_hot extraction, 25 to 34 uV remain, so part of the rest does not come from couplings of the CH island at all. Nor does it come from the capacitance of X or H_TOP to VSS, because scaling either to 30% moved the ff_hot figure by 2 uV at most. Of the couplings that are left at ff_hot, those of X to the drives give about 19 uV and those between the top plates 11 to 15 uV. They are under 0.05 fF for each drive, and about 0.9 fF from X to each of A_TOP and B_TOP, through the switches themselves and where the top-plate rails cross the X bus. The sample_match row stays in the pending list.
 - **Cosimulated controller counted a clock edge twice.** In a kick run at ff_hot with breakpoints at the strobes alone, and in the controller alone at reltol 1e-5, the first conversion ran one or more cycles short. The input bridge had an unknown band between in_low and in_high, and a time point that landed in it sent Icarus 0 to x to 1, which it takes as two rising clock edges. The bridge now has one threshold at half the supply. A rejected analog step is not the cause, because d_cosim queues its inputs and advances Icarus on accepted steps only. The directed runs are kept in tests/cases/cosim_count.toml. Before the fix they showed 2 sequence errors at ff_hot (DRDY after edge 49) and 6 and 4 in the controller alone at ff_hot and tt, and after it none.
 - **A conversion takes more than a minute of one core.** The first 550 us of the convert deck (reset and one whole conversion) took 95 to 100 s of an idle core with breakpoints at every CLK falling edge. With the windows at the strobes alone and one kit inverter on each controller port in place of a buffer it takes 69.6 s at tt, 67.3 s at ss_cold and 80.8 s at ff_hot, with the same codes. 62% of the time points now fall in the 50 ns after each rising CLK edge, where the phase generator switches, device evaluation takes 73% of the time, and ngspice holds trtol at 1 in any circuit with an XSPICE device. Faster settings moved the codes and were dropped: xtrtol=2 halves the time but gives 512 and 896 at ff_hot where trtol 1 and a reltol 1e-4 reference give 513 and 897, bypass saves 27% but moves residues by up to 74 uV at the input, and chgtol 1e-13 or a 1 us print step turn the 1.2 V code into 896. The d_cosim delay stays at 1 ns, set explicitly, because 0.3 ns gave time-reversal errors in the Icarus interface. The minute of the plan is not met and stands in the pending list.
+- **A conversion still takes more than a minute.** For the third attempt we counted the Newton iterations of the one-level deck (extracted stage) at tt by stopping and resuming the run through bits 1 and 2, with rusage at each stop. The whole run took 72,705 iterations on 13,279 accepted and 3,268 rejected time points, and device evaluation took 55 of its 76 s. A bit cycle costs about 1,500 iterations, or 2,500 with a strobe. About 540 of the 1,500 fall in the 13 ns in which the phase generator closes the next phase (42 to 55 ns after the CLK rise), 250 in the first 9 ns (CLK edge, controller outputs, top plates leaving VCM), 195 where the X side opens and 235 where the bottom drives open. Through these kit-cell edges the steps are 15 to 60 ps at trtol 1, and a quarter to a third of the attempts are rejected. Over the conversion these edges take 62% of the iterations and the strobes 16%, of which the 4 ns breakpoints take about 9% (a run without them saves 620 iterations a strobe). CLK falls, quiet time, reset and tracking share the rest. Most of the time therefore goes to the design's own edges at the step that trtol 1 allows, and only the breakpoints and the controller view could be trimmed.
+
+  Three changes were tried. Breakpoints every 8 ns instead of 4 ns through each strobe save 4.0 to 4.5% of the iterations. After a breakpoint ngspice restarts at a tenth of the spacing and at most doubles its step, so the longest step in a window grows from about 1.9 to 3.1 ns, which the bench of the comparators, ladder and phase generator found safe, against the 6.4 ns that flipped latches. The output bridge of the controller view now drives each port with 0.2 ns ramps in place of one kit inverter a port, which takes 36 of the 468 transistors out of every iteration and saves 1 to 4% of the iterations. With 0.05 ns ramps, which match the inverter's edges, the code of 0.73 V at ss_cold moved from 296 to 297, so that level lies within numerical noise of a code edge. A clock with smooth edges from a behavioral source saved 10% of the iterations in the first 265 us, but it was dropped because without the corners of the pulse source the steps jumped over whole clock edges. Two probes of that length were not pursued. Controller outputs 1.5 or 2.5 ns after the clock saved under 2%, and breakpoints from an oscillator gated by STROBE saved less than the 8 ns spacing.
+
+  The first two changes are kept. They give 68,655, 69,721 and 67,695 iterations at tt, ss_cold and ff_hot against 72,705, 74,901 and 71,085, with the same codes in the convert bench (the five draws at tt included), the steps bench and the one-level run, and no sequence error. The supply deck keeps its 4 ns breakpoints, because its sequence row was settled with them. In eight rounds that ran the old and the new deck one after the other, with no other run of ours on the host, the one-level run took at best 63.3 s at tt, 65.9 s at ss_cold and 64.1 s at ff_hot, against 79.5, 72.9 and 71.4 s before, and the new deck took 0.78, 0.87 and 0.85 of the old one's time in the median round. The host's speed drifted by up to a third between rounds. The minute of the plan is not met at any corner, and it stays in the pending list.
 - **Controller on kit cells lost a counter bit.** In the supply bench at tt, neither the converter's controller nor its replica raised DRDY after the 50th CLK edge, and the sequence check counted one missing rise. The replica's cycle counter went from 39 to 32 at the 40th edge, where bit 3 rose to 1.4 V and fell back within 0.3 ns. The replica's CLK, RST_N and supply were clean to within 8 mV. The same gate netlist alone, with the same models and clock edges of 2, 5 and 10 ns, counted right, and the Verilog gate netlist in Icarus counted right, so the netlist is sound and the failure is numerical. The runs of the bench at tt give no single cure. Without breakpoints it failed every time, and so did Gear (which also moved the supply current to 11 uA), trtol at 1, chgtol at 1e-16 and a kit clock buffer in front of the flip-flops. With breakpoints every 0.05, 0.1 or 0.2 ns for 2 to 4 ns from each rising CLK edge it counted right in all five runs with the replica. Without the replica the 0.1 ns windows still lost one count, and so did windows of 20 ps, while reltol at 1e-4 or bench clock edges of 0.2 ns counted right. The supply bench keeps windows of 0.1 ns for 3 ns (scripts/strobe_steps.py), with which CI counted right, and its row holds the count at 0. The cause is not found, so a change to the supply deck must be checked against its sequence row.
 - **Icarus limits in the controller test.** Icarus rejects unpacked structures, and a wait on a DRDY edge missed the edge that comes in the same time step as the last φ1. The test uses plain arrays and waits on the level.
