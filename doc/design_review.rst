@@ -101,7 +101,7 @@ The first converter (schematics with wire-load estimates, cosimulated controller
      - One cosimulated conversion took 95 s of a core, and CI already took 16 minutes on 8 cores before the extracted stage and the model.
      - major
      - The late StrongARM flip was traced to step rejection with the latch nodes below chgtol, so breakpoints now cover the ten strobes of a conversion alone, which the sequence check keeps in place. One kit inverter on each controller port replaced the buffers. A conversion then takes 69.6 s at tt, 67.3 s at ss_cold and 80.8 s at ff_hot, against 95 to 100 s. Faster settings that moved any code were dropped.
-     - CI prints the run time of every bench run (scripts/bench_times.sh). The minute of the plan is still missed, so conversion_time stays in signoff/pending with its figures.
+     - CI prints the run time of every bench run (scripts/bench_times.sh). A third attempt put the strobe breakpoints 8 ns apart and let the controller view's bridge drive its ports, which took 5 to 7% of the Newton iterations off, and a conversion now takes at best 63.3 to 65.9 s of one core over the corners. The rest goes to the phase generator's kit-cell edges, so conversion_time stays in signoff/pending as out of reach after three attempts, with its best figures.
    * - 16
      - The README's first command built the controller views but ran no conversion, so a new user could not convert a level of their own.
      - minor

@@ -82,4 +82,5 @@ These notes keep each design failure met while building the converter, with its 
 - **Edges a quarter LSB below k LSB.** The sum of the decisions runs in half-LSB steps and the code is (sum + 1024) >> 1, so the ideal stage places every code edge a quarter LSB below (VIN − VREFN)/LSB = k. The directed tests of the model and the controller bench place their levels with this in mind.
 - **SNDR close to the row.** With about 200 to 280 uV of sampled noise at OUT in each phase, the model reads 57.3 dB at tt, 57.3 dB at ss_cold and 56.8 dB at ff_hot, so the 59 dB stretch row is missed everywhere. The noise at OUT is 1.7 to 2 times the review's formula (model characterisation, above).
 - **Short CH unit not caught.** A CH unit drawn 15.8 by 2 um leaves CH at 505 fF instead of 895 fF at ff_hot, because CH is two units. The swap makes the stage independent of CH, so only the kT/C of the CH samples grows (73 to 97 uV in track), and the SNDR falls from 56.79 to 56.46 dB, above the row. The fault stays in as a listed miss.
+- **CI past its 30 minutes.** The first clean-clone run with the model took 37 minutes, 31 of them in the lodecyc specification and 5 in its faults. The INL, agreement and imposed-error benches now leave out the noise deck, the INL ramp has ten steps an LSB instead of sixteen, both configurations run beside the tests, and the conversion deck is 5 to 7% faster. The next run took 33 minutes (214 core-minutes, 73 of them in the thirty model_inl runs).
 
