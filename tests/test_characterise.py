@@ -82,7 +82,7 @@ class ParameterFileTest(unittest.TestCase):
         self.assertEqual(self.header["seed"], 3)
         self.assertTrue(self.header["mismatch"])
         self.assertEqual(self.header["temp"], 27.0)
-        self.assertEqual(self.header["kit"], "/opt/pdk/sky130A")
+        self.assertEqual(self.header["kit"], "/kits/sky130A")
 
     def test_known_file(self):
         text = characterise.format_parameters(known_parameters(), self.header, "tt")
