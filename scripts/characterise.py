@@ -8,6 +8,9 @@ import time
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import couplings  # noqa: E402
+
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 
@@ -73,19 +76,12 @@ class CharacterisationError(Exception):
 
 
 # NETLIST
+# The couplings reader joins continuation lines and drops comments the same way.
 def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise CharacterisationError("continuation line with nothing to continue")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
+    try:
+        return couplings.logical_lines(text)
+    except couplings.NetlistError as error:
+        raise CharacterisationError(str(error)) from None
 
 
 def subckt_instances(text, cell):
