@@ -35,7 +35,7 @@ module lodecyc_model #(
   real noise_sigma [0:4];          // V rms held at the end of TRACK, PHASE1 .. PHASE4
   real q_first, q1, q2, q3, q4;    // net injection into the X island at each phase start, C
   real first_gain, bit_gain;       // fitted corrections of the first sample and of each bit
-  real run_level [0:Runs-1][0:12];
+  real run_level [0:Runs-1][0:7];
   int  runs;
 
   // STATE
@@ -248,7 +248,7 @@ module lodecyc_model #(
   task automatic read_parameters();
     int     fd, count, unit_count, run;
     string  line, name;
-    real    value [0:12];
+    real    value [0:7];
     real    units [0:5];
     int     found;
 
@@ -257,14 +257,13 @@ module lodecyc_model #(
     runs  = 0;
     found = 0;
     while ($fgets(line, fd) != 0) begin
-      count = $sscanf(line, "%s %f %f %f %f %f %f %f %f %f %f %f %f %f", name,
-                      value[0], value[1], value[2], value[3], value[4], value[5], value[6],
-                      value[7], value[8], value[9], value[10], value[11], value[12]);
+      count = $sscanf(line, "%s %f %f %f %f %f %f %f %f", name, value[0], value[1], value[2],
+                      value[3], value[4], value[5], value[6], value[7]);
       if (count <= 0 || name.substr(0, 0) == "#") continue;
       if (name == "bit_run") begin
-        if (count != 14) $fatal(1, "lodecyc_model: bit_run needs 13 values: %s", line);
+        if (count != 9) $fatal(1, "lodecyc_model: bit_run needs 8 values: %s", line);
         if (runs == Runs) $fatal(1, "lodecyc_model: more than %0d bit_run lines", Runs);
-        for (int i = 0; i < 13; i++) run_level[runs][i] = value[i];
+        for (int i = 0; i < 8; i++) run_level[runs][i] = value[i];
         runs++;
         continue;
       end
@@ -301,136 +300,107 @@ module lodecyc_model #(
   endtask
 
   // INJECTION AND GAIN FIT
-  // Each bit_run line gives OUT at the end of tracking and of every phase of bits 1 and 2
-  // and at the end of phase 1 of bit 3. Walking the charge equations with OUT held at the
-  // measured values gives the charge each phase start must add, and the mean of each is
-  // taken. What the means leave, against the level, is fitted as a gain of the first
-  // sample and of a whole bit (couplings that swapping does not cancel).
+  // Each bit_run line gives OUT at the end of tracking, of every phase of bit 1 and of
+  // phase 1 of bit 2. Walking the charge equations with OUT held at the measured values
+  // gives the charge each phase start must add, and the mean of each is taken. What the
+  // means leave, against the level, is fitted as a gain of the first sample and of a
+  // whole bit (couplings that swapping does not cancel).
   real fit_residual;
 
   real first_error;
-  real bit_error [0:1];
-  real injected [0:8];
+  real bit_error;
+  real injected [0:4];
 
   task automatic walk_run(input int run, input bit predict);
-    real vin_run, level, x, h, a, b, xq;
-    int  d [0:1];
+    real vin_run, level, start, r, x, h, a, b, xq;
     vin_run = run_level[run][0];
-    d[0]    = $rtoi(run_level[run][1]);
-    d[1]    = $rtoi(run_level[run][2]);
+    r       = reference($rtoi(run_level[run][1]));
 
     // tracking
     x  = vos / (1.0 + inverse_gain(0.0));
     xq = cx * x;
     h  = -ch * first_gain * vin_run;
 
-    // phase 1 of bit 1
-    level = predict ? settle(xq + h + q_first, ch, 0.0, 0.0) : run_level[run][4];
-    injected[0] = island_charge(run_level[run][4], ch, 0.0, 0.0) - (xq + h);
-    first_error = run_level[run][4] - level;
+    // phase 1
+    level = predict ? settle(xq + h + q_first, ch, 0.0, 0.0) : run_level[run][3];
+    injected[0] = island_charge(run_level[run][3], ch, 0.0, 0.0) - (xq + h);
+    first_error = run_level[run][3] - level;
 
-    for (int bit_index = 0; bit_index < 2; bit_index++) begin
-      int  base;
-      real r, start, q_phase1;
-      base  = 4 + 4 * bit_index;
-      r     = reference(d[bit_index]);
-      start = run_level[run][base];
+    // end of phase 1, from the measured OUT
+    start = run_level[run][3];
+    x  = x_of(start);
+    h  = ch * (x - start);
+    a  = -ca * start;
+    b  = 0.0;
+    xq = cx * x;
 
-      // end of phase 1, from the measured OUT
-      x  = x_of(start);
-      h  = ch * (x - start);
-      a  = -ca * start;
-      b  = 0.0;
-      xq = cx * x;
+    // phase 2
+    level = predict ? settle(xq + a + b + q2, cb, ca, r) : run_level[run][4];
+    injected[2] = island_charge(level, cb, ca, r) - (xq + a + b);
+    x  = x_of(level);
+    a  = ca * (x - r);
+    b  = cb * (x - level);
+    xq = cx * x;
 
-      // phase 2
-      level = predict ? settle(xq + a + b + q2, cb, ca, r) : run_level[run][base + 1];
-      injected[1 + 4 * bit_index] = island_charge(level, cb, ca, r) - (xq + a + b);
-      x  = x_of(level);
-      a  = ca * (x - r);
-      b  = cb * (x - level);
-      xq = cx * x;
+    // phase 3
+    level = predict ? settle(xq + h + q3, ch, 0.0, 0.0) : run_level[run][5];
+    injected[3] = island_charge(level, ch, 0.0, 0.0) - (xq + h);
+    x  = x_of(level);
+    a  = -ca * level;
+    xq = cx * x;
 
-      // phase 3
-      level = predict ? settle(xq + h + q3, ch, 0.0, 0.0) : run_level[run][base + 2];
-      injected[2 + 4 * bit_index] = island_charge(level, ch, 0.0, 0.0) - (xq + h);
-      x  = x_of(level);
-      a  = -ca * level;
-      xq = cx * x;
+    // phase 4
+    level = predict ? settle(xq + a + b + q4, ca, cb, 0.0) : run_level[run][6];
+    injected[4] = island_charge(level, ca, cb, 0.0) - (xq + a + b);
+    x  = x_of(level);
+    h  = -ch * bit_gain * level;
+    xq = cx * x;
 
-      // phase 4
-      level = predict ? settle(xq + a + b + q4, ca, cb, 0.0) : run_level[run][base + 3];
-      injected[3 + 4 * bit_index] = island_charge(level, ca, cb, 0.0) - (xq + a + b);
-      x  = x_of(level);
-      h  = -ch * bit_gain * level;
-      xq = cx * x;
-
-      // phase 1 of the next bit
-      level = predict ? settle(xq + h + q1, ch, 0.0, 0.0) : run_level[run][base + 4];
-      injected[4 + 4 * bit_index] = island_charge(run_level[run][base + 4], ch, 0.0, 0.0)
-                                    - (xq + h);
-      bit_error[bit_index] = run_level[run][base + 4] - level;
-    end
+    // phase 1 of bit 2
+    level = predict ? settle(xq + h + q1, ch, 0.0, 0.0) : run_level[run][7];
+    injected[1] = island_charge(run_level[run][7], ch, 0.0, 0.0) - (xq + h);
+    bit_error = run_level[run][7] - level;
   endtask
 
   task automatic fit_injection();
     real sums [0:4];
-    int  counts [0:4];
-    for (int i = 0; i < 5; i++) begin
-      sums[i]   = 0.0;
-      counts[i] = 0;
-    end
+    for (int i = 0; i < 5; i++) sums[i] = 0.0;
     for (int run = 0; run < runs; run++) begin
       walk_run(run, 1'b0);
-      sums[0] += injected[0];
-      counts[0]++;
-      for (int bit_index = 0; bit_index < 2; bit_index++)
-        for (int k = 1; k <= 4; k++) begin
-          int which;
-          which = (k == 4) ? 1 : k + 1;
-          sums[which] += injected[k + 4 * bit_index];
-          counts[which]++;
-        end
+      for (int i = 0; i < 5; i++) sums[i] += injected[i];
     end
-    q_first = sums[0] / counts[0];
-    q1      = sums[1] / counts[1];
-    q2      = sums[2] / counts[2];
-    q3      = sums[3] / counts[3];
-    q4      = sums[4] / counts[4];
+    q_first = sums[0] / runs;
+    q1      = sums[1] / runs;
+    q2      = sums[2] / runs;
+    q3      = sums[3] / runs;
+    q4      = sums[4] / runs;
   endtask
 
   // Least-squares slope of the error against the ideal value of each step.
   task automatic fit_gain();
-    real sx, sy, sxx, sxy, n, bx, by, bxx, bxy, bn;
-    sx = 0; sy = 0; sxx = 0; sxy = 0; n = 0;
-    bx = 0; by = 0; bxx = 0; bxy = 0; bn = 0;
+    real sx, sy, sxx, sxy, bx, by, bxx, bxy, n, ideal;
+    sx = 0; sy = 0; sxx = 0; sxy = 0;
+    bx = 0; by = 0; bxx = 0; bxy = 0;
+    n = runs;
     for (int run = 0; run < runs; run++) begin
-      real ideal;
       walk_run(run, 1'b1);
       ideal = run_level[run][0];
-      sx += ideal; sy += first_error; sxx += ideal * ideal; sxy += ideal * first_error; n += 1;
-      for (int bit_index = 0; bit_index < 2; bit_index++) begin
-        ideal = 2.0 * run_level[run][4 + 4 * bit_index]
-                - reference($rtoi(run_level[run][1 + bit_index]));
-        bx += ideal; by += bit_error[bit_index]; bxx += ideal * ideal;
-        bxy += ideal * bit_error[bit_index]; bn += 1;
-      end
+      sx += ideal; sy += first_error; sxx += ideal * ideal; sxy += ideal * first_error;
+      ideal = 2.0 * run_level[run][3] - reference($rtoi(run_level[run][1]));
+      bx += ideal; by += bit_error; bxx += ideal * ideal; bxy += ideal * bit_error;
     end
     first_gain = first_gain * (1.0 + (n * sxy - sx * sy) / (n * sxx - sx * sx));
-    bit_gain   = bit_gain * (1.0 + (bn * bxy - bx * by) / (bn * bxx - bx * bx));
+    bit_gain   = bit_gain * (1.0 + (n * bxy - bx * by) / (n * bxx - bx * bx));
   endtask
 
   task automatic check_fit();
     real sum;
-    int  n;
     sum = 0.0;
-    n   = 0;
     for (int run = 0; run < runs; run++) begin
       walk_run(run, 1'b1);
-      sum += first_error ** 2 + bit_error[0] ** 2 + bit_error[1] ** 2;
-      n += 3;
+      sum += first_error ** 2 + bit_error ** 2;
     end
-    fit_residual = $sqrt(sum / n);
+    fit_residual = $sqrt(sum / (2 * runs));
   endtask
 
   // IDEAL STAGE

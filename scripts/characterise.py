@@ -37,7 +37,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 GAIN_LEVELS = {"0p5": 0.5, "0p9": 0.9, "1p3": 1.3}
 GAIN_MIN = 1000.0
 SWEEP_SPAN = 0.012  # OUT either side of each level, V; twice the largest Vos
-SWEEP_POINTS = 12
+SWEEP_POINTS = 6
 OPEN_LOOP_DRIVES = ["a_top_cm", "b_top_cm", "h_top_cm", "a_bot_cm", "b_bot_cm", "h_bot_in"]
 
 DC_RESISTANCE = 1e12  # X to OUT in the noise deck, corner near 0.2 Hz with 1 pF
@@ -45,13 +45,13 @@ SHIFT_STEPS = 3  # the first op can leave OUT on a rail, where a step falls shor
 X_TOLERANCE = 2e-3
 OUT_TOLERANCE = 20e-3
 NOISE_START = 1.0
-NOISE_STOP = 100e6
+NOISE_STOP = 1e9  # well past the switch and capacitor corner of every phase
 
 # STAGE TRANSIENT
 # Levels of VIN against VCM and the decisions of the parameter file's table.
 BIT_LEVELS = [0.39, 0.035, -0.39]
-BIT_DECISIONS = [(1, 1), (0, 0), (-1, -1)]
-BIT_READS = ["s", "b1p1", "b1p2", "b1p3", "b1p4", "b2p1", "b2p2", "b2p3", "b2p4", "b3p1"]
+BIT_DECISIONS = [1, 0, -1]
+BIT_READS = ["s", "b1p1", "b1p2", "b1p3", "b1p4", "b2p1"]
 CYCLE = 10e-6
 TRACK_CYCLES = 2
 READ_LEAD = 0.1e-6
@@ -67,8 +67,8 @@ ERROR_LINE = re.compile(r"^\s*Error\b|simulation\(s\) aborted|[Tt]imestep too sm
                         r"singular matrix|no simulations run|\bfailed!")
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
-NOISE_NOTE = ("noise is an estimate from closed-loop .noise plus kT/C, because ngspice has "
-              "no periodic noise analysis")
+NOISE_NOTE = ("noise is an estimate from closed-loop .noise across each sampling capacitor, "
+              "whose switches give its kT/C, because ngspice has no periodic noise analysis")
 
 
 class CharacterisationError(Exception):
@@ -356,7 +356,8 @@ def noise_deck(paths, devices, header, vos):
                                    for name, model in devices[group])
                 text += f"let {phase}_{group}_{parameter} = {terms}\n"
                 text += f"print {phase}_{group}_{parameter}\n"
-        text += f"noise v(out) vin dec 20 {NOISE_START:g} {NOISE_STOP:g}\n"
+        top, bottom = (f"xstage.{net.lower()}" for net in CAPACITORS[SAMPLED_BY[phase]])
+        text += f"noise v({bottom},{top}) vin dec 20 {NOISE_START:g} {NOISE_STOP:g}\n"
         text += f"let {phase}_onoise = onoise_total\nprint {phase}_onoise\n"
         text += f"setplot previous\nwrdata {PREFIX}noise_{phase}.txt onoise_spectrum\n"
         text += "destroy all\n"
@@ -482,9 +483,9 @@ def bit_times():
     """Start of each phase of the stage transient, and the time of each read."""
     track_end = TRACK_CYCLES * CYCLE
     starts = {"p1": [], "p2": [], "p3": [], "p4": []}
-    for bit in range(3):
+    for bit in range(2):
         for index, phase in enumerate(("p1", "p2", "p3", "p4")):
-            if bit == 2 and phase != "p1":
+            if bit == 1 and phase != "p1":
                 continue
             starts[phase].append(track_end + (4 * bit + index) * CYCLE)
     reads = [track_end + index * CYCLE - READ_LEAD for index in range(len(BIT_READS))]
@@ -494,8 +495,8 @@ def bit_times():
 def bit_deck(paths, devices, header, rows):
     track_end, starts, reads = bit_times()
     stop = reads[-1] + READ_LEAD + 0.5e-6
-    text = deck_head("sc_stage transient of two bits and a phase 1, phases and comparators "
-                     "on transistors", paths, cells=True)
+    text = deck_head("sc_stage transient of one bit and the next phase 1, phases and "
+                     "comparators on transistors", paths, cells=True)
     text += fixture([name.upper() for name in DRIVES], comparator_input="OUT", strobe="STROBE",
                     phase_inputs=["CLK", "P_S", "P1", "P2", "P3", "P4", "UP", "DN"],
                     phase_drives=[name.upper() for name in DRIVES], phase_strobe="STROBE")
@@ -503,7 +504,7 @@ def bit_deck(paths, devices, header, rows):
     text += "VIN IN_SOURCE 0 {vcm}\nRIN IN_SOURCE VIN 1k\n"
     text += "VSTIMULUS VDD_STIMULUS 0 {vdd}\n\n"
     text += "* CONTROLLER STIMULUS\n"
-    text += "* UP and DN take d1 from the start of phase 2 of bit 1 and d2 from that of bit 2.\n"
+    text += "* UP or DN takes the decision from the start of phase 2.\n"
     text += "VCLK CLK_SOURCE 0 pulse(0 {vdd} 0 1n 1n {5u-1n} 10u)\n"
     text += f"VPS PS_SOURCE 0 pwl(0 {{vdd}} {track_end * 1e6:.6g}u {{vdd}} "
     text += f"{track_end * 1e6 + 0.001:.6g}u 0)\n"
@@ -532,15 +533,11 @@ def bit_deck(paths, devices, header, rows):
     text += "\n* Residues move by up to 1.5 mV at the default reltol and by under 10 uV from 1e-4 to 1e-5.\n"
     text += f".options klu reltol=1e-4\n.tran 1u {stop * 1e6:.6g}u\n"
     text += "\n.control\nsave v(out) v(vcm) v(vin)\n"
-    for index, (level, (first_decision, second_decision)) in enumerate(rows):
+    for index, (level, decided) in enumerate(rows):
         text += f"\n* LEVEL {index + 1}\n"
         text += f"alter vin dc = {header['vcm'] + level:.12g}\n"
         for source, sign in (("vup", 1), ("vdn", -1)):
-            windows = []
-            if first_decision == sign:
-                windows.append((starts["p2"][0], starts["p2"][1]))
-            if second_decision == sign:
-                windows.append((starts["p2"][1], None))
+            windows = [(starts["p2"][0], None)] if decided == sign else []
             text += f"alter @{source}[pwl] = [ {pwl_points(windows, header['vdd'], stop)} ]\n"
         text += "run\n"
         text += f"meas tran l{index}_vin find v(vin) at={reads[0] * 1e6:.6g}u\n"
@@ -640,33 +637,33 @@ def crossing(xin, out, level):
     return where, gain
 
 
-def decisions(level, vref):
-    def decide(value):
-        return 1 if value > vref / 4 else -1 if value < -vref / 4 else 0
-    first = decide(level)
-    second = decide(2 * level - first * vref)
-    return first, second
+def decision(level, vref):
+    return 1 if level > vref / 4 else -1 if level < -vref / 4 else 0
 
 
 def bit_rows(values, levels_and_decisions):
     rows = []
-    for index, (_, (first, second)) in enumerate(levels_and_decisions):
+    for index, (_, decided) in enumerate(levels_and_decisions):
         vin = number(values, f"l{index}_vin") - number(values, f"l{index}_cm_s")
         outs = [number(values, f"l{index}_out_{read}") - number(values, f"l{index}_cm_{read}")
                 for read in BIT_READS]
-        rows.append([vin, first, second] + outs)
+        rows.append([vin, decided] + outs)
     return rows
 
 
 def noise_check(values, capacitance, cx, cc, vos, header):
-    """Held noise of each phase, and phases 1 to 4 against n(1 + gm3/gm1) kT/(beta Cc) + kT/C."""
+    """Held noise of each phase, and phases 1 to 4 against n(1 + gm3/gm1) kT/(beta Cc) + kT/C.
+
+    The held noise is the integrated noise across the sampling capacitor, which carries the
+    kT/C of its switches and only the part of the OTA's noise that they let through.
+    """
     kelvin = header["temp"] + 273.15
     thermal = BOLTZMANN * kelvin
     thermal_voltage = thermal / ELECTRON
     ca, cb, ch = capacitance["ca"], capacitance["cb"], capacitance["ch"]
     beta = {"p1": ch / (ch + cx), "p2": cb / (ca + cb + cx), "p3": ch / (ch + cx),
             "p4": ca / (ca + cb + cx)}
-    result = {"held": {}, "integrated": {}, "formula": {}, "formula_ota": {}, "slope": {}}
+    result = {"held": {}, "formula": {}, "formula_ota": {}, "error": {}, "slope": {}}
     for phase in PHASES:
         x = number(values, f"{phase}_x")
         out = number(values, f"{phase}_out")
@@ -675,15 +672,10 @@ def noise_check(values, capacitance, cx, cc, vos, header):
             raise CharacterisationError(
                 f"noise operating point off in {phase}: X {x:.5f} V against "
                 f"{header['vcm'] + vos:.5f} V, OUT {out:.5f} V against {level:.5f} V")
-        integrated = number(values, f"{phase}_onoise")
-        sampled = thermal / capacitance[SAMPLED_BY[phase]]
-        result["integrated"][phase] = integrated
-        # In track CH lies between VIN and VCM, so it holds kT/C and none of the OTA's
-        # noise at OUT.
+        result["held"][phase] = number(values, f"{phase}_onoise")
         if phase == "s":
-            result["held"][phase] = math.sqrt(sampled)
             continue
-        result["held"][phase] = math.sqrt(integrated ** 2 + sampled)
+        sampled = thermal / capacitance[SAMPLED_BY[phase]]
         gm1 = number(values, f"{phase}_input_gm")
         id1 = number(values, f"{phase}_input_id")
         gm3 = number(values, f"{phase}_mirror_gm")
@@ -694,8 +686,17 @@ def noise_check(values, capacitance, cx, cc, vos, header):
         result["slope"][phase] = slope
         result["formula_ota"][phase] = math.sqrt(ota)
         result["formula"][phase] = math.sqrt(ota + sampled)
+        result["error"][phase] = result["held"][phase] / result["formula"][phase] - 1
     result["beta"] = beta
     return result
+
+
+def formula_error(check):
+    """Largest distance of the held noise from the formula over phases 1 to 4, in %."""
+    errors = check.get("error") or {}
+    if sorted(errors) != PHASES[1:]:
+        raise CharacterisationError("noise check lacks a phase")
+    return max(abs(error) for error in errors.values()) * 100
 
 
 # PARAMETER FILE
@@ -716,10 +717,10 @@ def format_parameters(parameters, header, corner):
     if len(rows) != len(BIT_LEVELS):
         raise CharacterisationError(f"{len(rows)} bit_run lines, {len(BIT_LEVELS)} expected")
     for row in rows:
-        if len(row) != 3 + len(BIT_READS) or not all(math.isfinite(item) for item in row):
+        if len(row) != 2 + len(BIT_READS) or not all(math.isfinite(item) for item in row):
             raise CharacterisationError("bit_run line is short or not finite")
-        lines.append("bit_run " + " ".join([f"{row[0]:.9g}", f"{row[1]:d}", f"{row[2]:d}"]
-                                            + [f"{item:.9g}" for item in row[3:]]))
+        lines.append("bit_run " + " ".join([f"{row[0]:.9g}", f"{row[1]:d}"]
+                                            + [f"{item:.9g}" for item in row[2:]]))
     return "\n".join(lines) + "\n"
 
 
@@ -764,7 +765,7 @@ def characterise(folder, noise=True):
         handle.write(kit_cells(header["kit"], netlist))
     paths = {"header": header_path, "netlist": netlist_path, "cells": cells_path}
     vref = (header["vrefp"] - header["vrefn"]) / 2
-    rows = [(level, decisions(level, vref)) for level in BIT_LEVELS]
+    rows = [(level, decision(level, vref)) for level in BIT_LEVELS]
     if [row[1] for row in rows] != BIT_DECISIONS:
         raise CharacterisationError("ideal decisions of the bit_run levels differ from the table")
     mims = {}
@@ -842,14 +843,10 @@ def characterise(folder, noise=True):
     if noise:
         for phase in PHASES:
             figures[f"held_noise_{phase}_uv"] = check["held"][phase] * 1e6
-        errors = []
         for phase in PHASES[1:]:
-            integrated = check["integrated"][phase]
-            figures[f"noise_{phase}_uv"] = integrated * 1e6
             figures[f"formula_{phase}_uv"] = check["formula"][phase] * 1e6
             figures[f"formula_ota_{phase}_uv"] = check["formula_ota"][phase] * 1e6
-            errors.append(abs(integrated / check["formula"][phase] - 1) * 100)
-        figures["noise_formula_error_pct"] = max(errors)
+        figures["noise_formula_error_pct"] = formula_error(check)
     for name, value in seconds.items():
         figures[f"{name}_seconds"] = value
     figures["characterise_seconds"] = time.time() - began

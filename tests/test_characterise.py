@@ -21,8 +21,7 @@ def known_parameters():
     for line in read("characterise_params.txt").splitlines():
         if line.startswith("bit_run"):
             words = line.split()[1:]
-            rows.append([float(words[0]), int(words[1]), int(words[2])]
-                        + [float(word) for word in words[3:]])
+            rows.append([float(words[0]), int(words[1])] + [float(word) for word in words[2:]])
     parameters = {"ca1": 5.08805e-13, "ca2": 5.0912e-13, "cb1": 5.0844e-13, "cb2": 5.08805e-13,
                   "ch1": 5.0799e-13, "ch2": 5.0961e-13, "cx": 5.49e-14, "vos": 0.000113,
                   "gain_out_0p5": 37190.8, "gain_out_0p9": 37079.3, "gain_out_1p3": 33454.5,
@@ -183,8 +182,34 @@ class NoiseTest(unittest.TestCase):
         ota = slope * (1 + 3.0 / 4.6) * thermal / (1 / 1.05 * 1.5e-12)
         self.assertAlmostEqual(check["formula"]["p1"] / math.sqrt(ota + thermal / 1e-12), 1,
                                places=12)
-        self.assertAlmostEqual(check["held"]["p2"] / math.sqrt(4e-8 + thermal / 1e-12), 1,
+        self.assertEqual(check["held"]["p2"], 2e-4)
+        self.assertAlmostEqual(check["error"]["p1"], 2e-4 / math.sqrt(ota + thermal / 1e-12) - 1,
                                places=12)
+
+    def test_held_at_formula(self):
+        header = {"vcm": 0.9, "temp": 27.0}
+        thermal = characterise.BOLTZMANN * 300.15
+        slope = 1.95e-7 / (4.6e-6 * thermal / characterise.ELECTRON)
+        ota = slope * (1 + 3.0 / 4.6) * thermal / (1 / 1.05 * 1.5e-12)
+        values = {}
+        for phase in characterise.PHASES:
+            values.update({f"{phase}_x": "0.9001", f"{phase}_out": "0.9",
+                           f"{phase}_onoise": repr(2 * math.sqrt(ota + thermal / 1e-12)),
+                           f"{phase}_input_gm": "4.6e-6", f"{phase}_input_id": "1.95e-7",
+                           f"{phase}_mirror_gm": "3.0e-6"})
+        values["s_out"] = "0.9001"
+        capacitance = {"ca": 1e-12, "cb": 1e-12, "ch": 1e-12}
+        check = characterise.noise_check(values, capacitance, 50e-15, 1.5e-12, 1e-4, header)
+        self.assertAlmostEqual(check["error"]["p1"], 1, places=9)
+        self.assertAlmostEqual(characterise.formula_error(check), 100, places=6)
+
+    def test_worst_phase(self):
+        errors = {"p1": 0.3, "p2": -0.5, "p3": 0.3, "p4": 0.1}
+        self.assertAlmostEqual(characterise.formula_error({"error": errors}), 50)
+        errors = {"p1": -0.5, "p2": 0.3, "p3": 0.1, "p4": 0.3}
+        self.assertAlmostEqual(characterise.formula_error({"error": errors}), 50)
+        with self.assertRaises(characterise.CharacterisationError):
+            characterise.formula_error({"error": {"p1": 0.1, "p2": 0.1}})
 
     def test_operating_point_off(self):
         header = {"vcm": 0.9, "temp": 70.0}
@@ -202,7 +227,7 @@ class NoiseTest(unittest.TestCase):
 
 class StimulusTest(unittest.TestCase):
     def test_ideal_decisions(self):
-        found = [characterise.decisions(level, 0.4) for level in characterise.BIT_LEVELS]
+        found = [characterise.decision(level, 0.4) for level in characterise.BIT_LEVELS]
         self.assertEqual(found, characterise.BIT_DECISIONS)
 
     def test_decision_windows(self):

@@ -8,7 +8,7 @@ VOS = 2e-3
 GAIN = {0.5: 5e3, 0.9: 2e4, 1.3: 6e3}
 Q_FIRST, Q1, Q2, Q3, Q4 = 3e-16, -2e-16, 1e-16, 4e-16, -1.5e-16
 VCM, VREF = 0.9, 0.4
-LEVELS = [(0.39, 1, 1), (0.30, 1, 1), (0.035, 0, 0), (-0.17, -1, 0), (-0.39, -1, -1)]
+LEVELS = [(0.39, 1), (0.30, 1), (0.035, 0), (-0.17, -1), (-0.39, -1)]
 
 
 def inverse_gain(level):
@@ -29,28 +29,28 @@ def x_of(level):
     return VOS - level * inverse_gain(level)
 
 
-def run(vin, decisions):
+def run(vin, decision):
+    """OUT at the end of tracking, of phases 1 to 4 of bit 1 and of phase 1 of bit 2."""
     x = VOS / (1 + inverse_gain(0.0))
     levels = [x]
     out = settle(CX * x + -CH * vin + Q_FIRST, CH, 0.0, 0.0)
     levels.append(out)
-    for decision in decisions:
-        r = decision * VREF
-        x = x_of(out)
-        h, a, b = CH * (x - out), -CA * out, 0.0
-        out = settle(CX * x + a + b + Q2, CB, CA, r)
-        levels.append(out)
-        x = x_of(out)
-        a, b = CA * (x - r), CB * (x - out)
-        out = settle(CX * x + h + Q3, CH, 0.0, 0.0)
-        levels.append(out)
-        x = x_of(out)
-        a = -CA * out
-        out = settle(CX * x + a + b + Q4, CA, CB, 0.0)
-        levels.append(out)
-        x = x_of(out)
-        out = settle(CX * x - CH * out + Q1, CH, 0.0, 0.0)
-        levels.append(out)
+    r = decision * VREF
+    x = x_of(out)
+    h, a, b = CH * (x - out), -CA * out, 0.0
+    out = settle(CX * x + a + b + Q2, CB, CA, r)
+    levels.append(out)
+    x = x_of(out)
+    a, b = CA * (x - r), CB * (x - out)
+    out = settle(CX * x + h + Q3, CH, 0.0, 0.0)
+    levels.append(out)
+    x = x_of(out)
+    a = -CA * out
+    out = settle(CX * x + a + b + Q4, CA, CB, 0.0)
+    levels.append(out)
+    x = x_of(out)
+    out = settle(CX * x - CH * out + Q1, CH, 0.0, 0.0)
+    levels.append(out)
     return levels
 
 
@@ -65,12 +65,9 @@ def main():
                             ("noise_s", 60e-6), ("noise_p1", 80e-6), ("noise_p2", 80e-6),
                             ("noise_p3", 80e-6), ("noise_p4", 90e-6)):
             handle.write(f"{name} {value:.9g}\n")
-        for vin, first, second in LEVELS:
-            levels = run(vin, (first, second))
-            # tracking, p1 to p4 of bit 1, p2 to p4 of bit 2 after its p1, p1 of bit 3
-            kept = levels[0:5] + levels[5:10]
-            handle.write(f"bit_run {vin:.6f} {first} {second} "
-                         + " ".join(f"{value:.9f}" for value in kept) + "\n")
+        for vin, decision in LEVELS:
+            handle.write(f"bit_run {vin:.6f} {decision} "
+                         + " ".join(f"{value:.9f}" for value in run(vin, decision)) + "\n")
 
 
 if __name__ == "__main__":

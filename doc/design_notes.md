@@ -64,12 +64,12 @@ These notes keep each design failure met while building the converter, with its 
 
 `scripts/characterise.py` runs on the extracted stage and bias with the other blocks on their schematics. The figures below are from its runs at tt, ss_cold and ff_hot without mismatch.
 
-- **DC sweeps solved every point from scratch.** With ngbehavior=hsa, which the sign-off benches use and which the mismatch draws depend on, ngspice runs a whole operating point for each point of a .dc, at 90 to 400 iterations a point. A sweep of XIN over ±50 mV in 2000 points took 90 s. The open-loop deck now sweeps the target of a follower loop on XIN, five points 1 mV apart around each level of OUT, which takes 4 to 9 s. The loop goes through a tanh, because a plain difference also has a solution with XIN above VDD, where the sweep landed at every point.
+- **DC sweeps solved every point from scratch.** With ngbehavior=hsa, which the sign-off benches use and which the mismatch draws depend on, ngspice runs a whole operating point for each point of a .dc, at 90 to 400 iterations a point. A sweep of XIN over ±50 mV in 2000 points took 90 s. The open-loop deck now sweeps the target of a follower loop on XIN, seven points 4 mV apart around each level of OUT, which takes about 8 s for all three levels at tt. Against thirteen points 2 mV apart, the gains of the clean-clone draws moved by under 0.003% and Vos by under 0.1 uV. The loop goes through a tanh, because a plain difference also has a solution with XIN above VDD, where the sweep landed at every point.
 - **Stage transient off by up to 1.5 mV at the default reltol.** Against a run at reltol 1e-5, the residues read 0.2 to 1.5 mV away at the default 1e-3, and about 210 uV away at 2e-4 and 3e-4, from the first phase 1 on. X and H_TOP ring against each other under the trapezoidal rule after the strobe. Breakpoints every 1 to 4 ns at each phase edge and strobe, chgtol at 1e-16 and Gear at the default reltol all left 200 uV or more. At reltol 1e-4 the residues are within 8 uV of 1e-5, so the stage transient runs there. With five levels it took 140 to 175 s of the 180 to 212 s of a characterisation, against the minute of the plan (next item).
 - **Trip search shortened.** The trip deck holds the whole fixture (stage, bias and phase generator as well), so each strobe costs about ten times its time in the trip bench. A single strobe 5 ns after the operating point, read at 14 ns with the same 100 ps step, gives the trip points of the 0.3 us runs (1.00278 and 0.80161 V at tt) in 20 runs of 1 s.
 - **Leakage on the X island.** Through the noiseless 1 TOhm DC path of the noise deck, leakage into X moved OUT by 17 mV at tt, and at ss_cold one correction still left OUT on the rail in phases 2 and 4. The deck shifts the path three times until OUT sits at its level, and checks X and OUT before any figure.
 - **Sampled noise above the review's formula.** The integrated noise at OUT in phase 1 is 186 uV at tt and 203 uV at ff_hot, against 88 and 99 uV from n(1 + gm3/gm1)kT/(βCc). At ff_hot the input pair gives 121 uV of it, the 18 sink devices at OUT 96 uV, the mirror 68 uV, the on switches 60 uV, the nulling resistor 58 uV, the second stage 55 uV and the bias 48 uV. The formula counts only the pair and the mirror, and even these give 139 uV at OUT, 40% above its one-pole bandwidth. With kT/C on both sides the largest difference over phases 1 to 4 is 80% at tt, 103% at ss_cold and 74% at ff_hot.
-- **Stage transient too long for thirty runs.** The inl row takes ten draws at each corner, and every run characterises its own blocks. With five levels and three track cycles the stage transient took 140 to 175 s. It now runs three levels (+0.39, +0.035 and −0.39 V from VCM, with D of +1, 0 and −1 in both bits) after two track cycles, about 80 s, and a whole characterisation takes 130 to 140 s at ff_hot.
+- **Stage transient too long for thirty runs.** The inl row takes ten draws at each corner, and every run characterises its own blocks. With five levels and three track cycles the stage transient took 140 to 175 s. It then ran three levels (+0.39, +0.035 and −0.39 V from VCM, with D of +1, 0 and −1) through two bits after two track cycles, about 80 s. Each phase edge costs about 220 time points through the phase generator's kit cells, so the transient now stops after phase 1 of bit 2, which still shows all five phase starts at each level. On the parameter files of the clean-clone run the one-bit fit changed none of the agreement codes at any corner, and 3 of 2001 codes from 0.46 to 1.34 V at tt (1 at ff_hot) by one LSB, in the model without noise. The stage transient takes 37 s alone at tt, and a characterisation without the noise deck about 62 s.
 - **Open-loop sweep missed OUT at 0.5 V in a mismatch draw.** The follower puts OUT at the target plus Vos, and the first sweep spanned ±2 mV, so a draw with 2.6 mV of offset never crossed 0.5 V. The sweep now spans ±12 mV, twice the largest Vos allowed.
 - **Track noise counted the OTA.** The first parameter files gave the track phase the integrated noise at OUT (about 280 uV). In track CH lies between VIN and VCM, so it holds kT/C of CH alone (64 uV at tt), and that is what the model now adds to the first sample.
 
@@ -81,6 +81,6 @@ These notes keep each design failure met while building the converter, with its 
 - **Injection from the transient, not from a guess.** The model walks the charge equations with OUT held at the values of the stage transient and takes, for each phase start, the charge that the X island must gain to reach them. The mean over the levels is kept, and what it leaves against the level is fitted as a gain of the first sample and of a bit. A stage written through the same equations with known charges (`tests/cases/synthetic_params.py`) is fitted to within 1 nV. On the extracted stage at tt the fit leaves 4 uV rms.
 - **Edges a quarter LSB below k LSB.** The sum of the decisions runs in half-LSB steps and the code is (sum + 1024) >> 1, so the ideal stage places every code edge a quarter LSB below (VIN − VREFN)/LSB = k. The directed tests of the model and the controller bench place their levels with this in mind.
 - **SNDR close to the row.** With about 200 to 280 uV of sampled noise at OUT in each phase, the model reads 57.3 dB at tt, 57.3 dB at ss_cold and 56.8 dB at ff_hot, so the 59 dB stretch row is missed everywhere. The noise at OUT is 1.7 to 2 times the review's formula (model characterisation, above).
-- **Short CH unit not caught.** A CH unit drawn 15.8 by 2 um leaves CH at 505 fF instead of 895 fF at ff_hot, because CH is two units. The swap makes the stage independent of CH, so only the kT/C of the CH samples grows (73 to 97 uV in track), and the SNDR falls from 56.79 to 56.46 dB, above the row. The fault stays in as a listed miss.
+- **Short CH unit not caught.** A CH unit drawn 15.8 by 2 um leaves CH at 505 fF instead of 895 fF at ff_hot, because CH is two units. The swap makes the stage independent of CH, so only the kT/C of the CH samples grows (73 to 97 uV in track), and the SNDR falls from 56.79 to 56.46 dB, above the row. With the unit drawn 2 by 2 um (7.5 fF), the kit's smallest, a schematic run at ff_hot reads 57.26 dB against 57.66 dB unfaulted, because the CH samples then carry the kT/C of one unit and phases 1 and 3 a higher noise gain. That is within 2% of leaving the unit out, so no slip in one of the two CH units can fail the row. The fault stays in as a listed miss.
 - **CI past its 30 minutes.** The first clean-clone run with the model took 37 minutes, 31 of them in the lodecyc specification and 5 in its faults. The INL, agreement and imposed-error benches now leave out the noise deck, the INL ramp has ten steps an LSB instead of sixteen, both configurations run beside the tests, and the conversion deck is 5 to 7% faster. The next run took 33 minutes (214 core-minutes, 73 of them in the thirty model_inl runs).
 
