@@ -92,14 +92,14 @@ datasheet_plots: all
 	signoff sim configs/datasheet.toml loop --corner tt --at temp=27 --samples 0 -j 1
 	signoff sim configs/datasheet.toml startup_curve --corner tt,ss_cold,ff_hot -j 1
 	signoff sim configs/datasheet.toml model_inl --corner tt --samples 2 -j 1
-	signoff sim configs/datasheet.toml model_sndr --corner tt -j 1
+	signoff sim configs/datasheet.toml sndr_record --corner tt -j 1
 	$(MAKE) imposed
 	python3 scripts/datasheet_plots.py \
 	  --loop-curve $(DATASHEET_RUNS).loop_curve/spec/loop_curve/tt \
 	  --loop-bench $(DATASHEET_RUNS).loop/spec/loop/tt_temp_27.0 \
 	  --startup $(DATASHEET_RUNS).startup_curve/spec/startup_curve \
 	  --model-inl $(DATASHEET_RUNS).model_inl/spec/model_inl/tt_sample_1 \
-	  --model-sndr $(DATASHEET_RUNS).model_sndr/spec/model_sndr/tt \
+	  --model-sndr $(DATASHEET_RUNS).sndr_record/spec/sndr_record/tt \
 	  --imposed doc/imposed.csv
 
 # TESTS

@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - The noise budget counted kT/C only. The OTA adds about 180 uV in φ4 at 70 C with a Cc of 0.5 pF, which loses the 59 dB stretch row.
      - major
      - Cc is about 1.5 pF, with the tail and second stage scaled to keep speed and slew.
-     - The characterisation runs closed-loop .noise of the stage in each phase, adds kT/C of the capacitor that samples, and model_sndr runs with that noise at every corner (row sndr). Its project row noise_formula compares the integrated noise of phases 1 to 4 at ff_hot with the formula. It reads 73.5%, against 25% allowed, because the sinks on OUT, the switches, the nulling resistor, the second stage and the bias add noise that the formula leaves out (design notes, model characterisation). The row is missed and listed in signoff/pending.
+     - The characterisation runs closed-loop .noise of the stage in each phase across the capacitor that samples, kT/C of its switches included, and model_sndr runs with that noise at every corner (row sndr). Its project row noise_formula compares the held noise of phases 1 to 4 at ff_hot with the formula plus kT/C. It reads 57.8% on the extracted stage, against 25% allowed, because the sinks on OUT, the nulling resistor, the second stage, the bias and the switches add noise that the formula leaves out, and the input pair and mirror alone already lie 12 to 21% above it. Quieter bias devices and 2 pF more on OUT brought it to 36.5% on the schematic (design notes, model characterisation). The row is missed after three attempts and listed in signoff/pending.
    * - 7
      - A 249.5 Hz tone is 510.976 bins of a 4096-point record, so an ideal quantizer reads 27 dB with a rectangular window.
      - major
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - A planted CH at a tenth of its size gives an SNDR of 55.7 to 56.7 dB and may pass. The real MIM draws show a no-swap INL of only 0.05 to 0.14 LSB.
      - major
      - The planted fault draws a CH unit with a side ten times too short. The datasheet adds INL against an imposed CB/CA error of 0 to 1%.
-     - The fault fault_ch_unit (tests/faults/ch_unit_short.patch) draws one CH unit 15.8 by 2 um, the kit's shortest side, in the schematic and the layout, and LVS still matches. CH is two units here (H1 and H2 of the array), so CH falls only from 895 to 505 fF at ff_hot, and the model's SNDR moves from 56.79 to 56.46 dB, which the sndr row does not catch. The 48 to 51 dB of the fix took CH as one capacitor. A schematic run with the unit drawn 2 by 2 um, the kit's smallest, reads 57.26 dB against 57.66 dB unfaulted at ff_hot. Its 7.5 fF is within 2% of leaving the unit out, so no slip in one CH unit moves the SNDR below 56 dB, and the design is not changed to make one. The fault stays in as a listed miss in signoff/pending. ``make imposed`` sweeps an imposed CB/CA error of 0 to 1% in both modes (doc/imposed.csv and the datasheet's plot): the INL stays at 0.06 LSB with swapping and reaches 1.62 LSB without.
+     - The fault fault_ch_unit (tests/faults/ch_unit_short.patch) draws one CH unit 15.8 by 2 um, the kit's shortest side, in the schematic and the layout, and LVS still matches. CH is two units here (H1 and H2 of the array), so CH falls only from 895 to 505 fF at ff_hot, and the model's SNDR moves from 57.80 to 57.60 dB, which the sndr row does not catch. The 48 to 51 dB of the fix took CH as one capacitor. A schematic run with the unit drawn 2 by 2 um, the kit's smallest, reads 57.26 dB against 57.66 dB unfaulted at ff_hot. Its 7.5 fF is within 2% of leaving the unit out, so no slip in one CH unit moves the SNDR below 56 dB, and the design is not changed to make one. The fault stays in as a listed miss in signoff/pending. ``make imposed`` sweeps an imposed CB/CA error of 0 to 1% in both modes (doc/imposed.csv and the datasheet's plot): the INL stays at 0.09 LSB with swapping and reaches 1.56 LSB without.
    * - 9
      - Minimum switches at ss_cold are 0.1 to 0.25 MOhm at 0.9 V, which adds a pole inside the φ1 loop and misses φ4 settling.
      - minor
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - The first φ1 adds Vos to the input and each bit adds 4·Vos plus injection, so the input-referred offset can reach 48 mV. A −1 dBFS sine leaves 43.5 mV to full scale, so its peaks clip and the SNDR falls near 50 dB. The sndr row runs without mismatch and would not see it.
      - major
      - The total input-referred offset (5·Vos plus all injection) is held within 40 mV over corners and 3σ of mismatch, and model_sndr runs with the offset at that limit in both signs.
-     - The convert bench holds the converter's own offset within ±51 LSB (40 mV) by mean and three sigma over five draws (row input_offset). model_sndr shifts the sine so that the total input-referred offset is +40 mV and −40 mV (rows sndr_offset_plus and sndr_offset_minus, at least 56 dB; 56.72 and 56.77 dB at ff_hot).
+     - The convert bench holds the converter's own offset within ±51 LSB (40 mV) by mean and three sigma over five draws (row input_offset). model_sndr shifts the sine so that the total input-referred offset is +40 mV and −40 mV (rows sndr_offset_plus and sndr_offset_minus, at least 56 dB; 57.85 and 57.80 dB at ff_hot).
 
 Review of the first converter
 -----------------------------

@@ -51,13 +51,13 @@ The figures below come from one run of `.ci/run` on a clean clone, which runs `s
 | Phase 1 against phase 3 sample of OUT | 41.8 uV | 35.0 uV | 71.6 uV | at most 50 uV (own, missed) | kick | extracted stage |
 | Coupling from a top-plate net to OUT and the bottom plates | 0.0015 fF | | | at most 0.5 fF (own) | couplings | extracted |
 | Coupling from a reference drive to A_TOP | 0 fF | | | at most 0.1 fF (own) | couplings | extracted |
-| INL, endpoint fit, swapping on, ten mismatch draws | 0 to 0.10 LSB | 0 to 0.10 LSB | 0 to 0.10 LSB | at most 1 LSB | model_inl | model |
-| INL of the same draws with swapping off | 0 to 0.19 LSB | 0.07 to 0.19 LSB | 0 to 0.19 LSB | reported | model_inl | model |
-| SNDR, 249.5 Hz sine at −1 dBFS, with the estimated noise | 57.3 dB | 57.3 dB | 56.8 dB | at least 56 dB (59 dB stretch, missed) | model_sndr | model |
-| SNDR with the input-referred offset at +40 and −40 mV | 57.2, 57.3 dB | 57.2, 57.2 dB | 56.7, 56.8 dB | at least 56 dB (own) | model_sndr | model |
+| INL, endpoint fit, swapping on, ten mismatch draws | 0 to 0.10 LSB | 0.09 to 0.14 LSB | 0 to 0.10 LSB | at most 1 LSB | model_inl | model |
+| INL of the same draws with swapping off | 0 to 0.19 LSB | 0.07 to 0.19 LSB | 0 to 0.18 LSB | reported | model_inl | model |
+| SNDR, 249.5 Hz sine at −1 dBFS, with the estimated noise | 58.58 dB | 58.99 dB | 57.80 dB | at least 56 dB (59 dB stretch, missed) | model_sndr | model |
+| SNDR with the input-referred offset at +40 and −40 mV | 58.46, 58.49 dB | 58.98, 59.07 dB | 57.85, 57.80 dB | at least 56 dB (own) | model_sndr | model |
 | Model against transistor codes, 0.6 and 1.2 V | 1 LSB | 0 LSB | 0 LSB | at most 1 LSB | agree | model, extracted stage |
 | Model against transistor codes, 0.51 and 1.29 V | 1 LSB | 0 LSB | 0 LSB | at most 1 LSB (own) | agree | model, extracted stage |
-| Integrated noise of phases 1 to 4 against the review's formula | | | 73.5% | at most 25% (own, missed) | model_sndr | extracted |
+| Noise held in phases 1 to 4 against the review's formula | | | 57.8% | at most 25% (own, missed) | model_sndr | extracted |
 | Directed cases: residues past Vref, missing codes | 0, 0 | | | 0 (own) | model_cases | model |
 | Failed checks of the controller bench, unknown outputs after reset | 0, 0 | | | 0 | ctrl_sim | model and RTL |
 | Routing violations of the controller | 0 | | | 0 | ctrl_flow | routed controller |
@@ -67,7 +67,7 @@ The figures below come from one run of `.ci/run` on a clean clone, which runs `s
 
 The routed controller holds 178 cells (2,085 um² of cells) on a die of 76.9 × 76.9 um, from the kit's stock OpenROAD flow on sky130hd (`scripts/ctrl_flow.py`), which takes under two minutes of one core. Its slack at the slow corner is the hold slack, because a 10 us clock leaves setup thousands of nanoseconds to spare.
 
-The model's noise is an estimate from closed-loop .noise of the stage in each phase plus kT/C of the capacitor that samples, because ngspice has no periodic noise analysis. The INL runs are taken without noise, on a ramp of ten steps an LSB, so INL and DNL are resolved to 0.1 LSB. The model follows the charge equations of the stage, with the capacitor units as each draw gives them, the X-node capacitance, the OTA gain at three levels of OUT, Vos at X in every phase and both comparator trip points, and it fits the charge that each phase start adds and the gain of a bit and of the first sample to a transient of the extracted stage. A parameter turns swapping off, which gives the plain flip-around stage with the same draws.
+The model's noise is an estimate from closed-loop .noise of the stage in each phase, read across the capacitor that samples so that the kT/C of its switches is in it, because ngspice has no periodic noise analysis. The INL runs are taken without noise, on a ramp of ten steps an LSB, so INL and DNL are resolved to 0.1 LSB. The model follows the charge equations of the stage, with the capacitor units as each draw gives them, the X-node capacitance, the OTA gain at three levels of OUT, Vos at X in every phase and both comparator trip points, and it fits the charge that each phase start adds and the gain of a bit and of the first sample to a transient of the extracted stage through one bit at three levels. A parameter turns swapping off, which gives the plain flip-around stage with the same draws.
 
 The extraction moves a few figures against the schematic. Before the last change of the switch row, the loop bench read 83.6 dB at tt on the extraction against 83.9 dB on the schematic that repeats the drawn fingers, and the present extraction reads 83.5 dB. X carries 29.7 fF of extracted capacitance against the 15 fF estimate that the schematic held before layout. The offset of the converter moved from +1 LSB on the schematic to +2 LSB at tt. The kick bench reads 7.1 uV at ff_hot on the schematic and 71.6 uV on the extracted stage, which the design notes trace to couplings between the top plates and the switch drives. The schematic figures come from earlier runs of the same benches, recorded in the design notes.
 
@@ -86,7 +86,7 @@ make convert VIN=0.73
 make check
 ```
 
-`make convert` builds the controller views and the layout, converts the level given (0.5 to 1.3 V) once on transistors at tt with the extracted stage, and prints the code, the ideal code and the run time, in a little over a minute. A level outside the range or not a number is refused before anything runs. `make check` runs the controller and script tests and the target test, then `signoff run` on each configuration in `signoff/`, prints the run time of every bench run and then `signoff/pending`. Only a last line of SIGNOFF PASS from `signoff` means that a design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The continuous integration script `.ci/run` installs the Debian packages it needs and calls `make check`, which took 33 minutes on 8 cores in the last clean-clone run (commit 2945a65), against the 30 minutes that the project aims at. Thirty model_inl runs, each characterising its own corner and draw, take 73 of the 214 core-minutes.
+`make convert` builds the controller views and the layout, converts the level given (0.5 to 1.3 V) once on transistors at tt with the extracted stage, and prints the code, the ideal code and the run time, in a little over a minute. A level outside the range or not a number is refused before anything runs. `make check` runs the controller and script tests and the target test, then `signoff run` on each configuration in `signoff/`, prints the run time of every bench run and then `signoff/pending`. Only a last line of SIGNOFF PASS from `signoff` means that a design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The continuous integration script `.ci/run` installs the Debian packages it needs and calls `make check`, which took 23 minutes on 8 cores in the last clean-clone run (commit 4a9efe8), against the 30 minutes that the project aims at. Thirty model_inl runs, each characterising its own corner and draw, take 43 of the 151 core-minutes.
 
 Four records are made outside CI and committed: `make crossings` writes `doc/crossings.md` (each block's shortest bench at four corners that cross process, supply, temperature and passives), `make sweep` writes `doc/dc_sweep.md` (sixteen levels converted at tt), `make imposed` writes `doc/imposed.csv` (the model's INL at tt against an imposed CB/CA error of 0 to 1%, with swapping on and off), and `make layout_png` draws `doc/sc_stage_layout.png`. The datasheet is `doc/datasheet.md`.
 

@@ -49,7 +49,7 @@ The converter is signed off at three corners: tt (1.8 V, 27 °C), ss_cold (1.62 
 
 ## Electrical characteristics
 
-The figures come from the clean-clone run of `.ci/run` named in the README (commit 2945a65), which runs `signoff run signoff/lodecyc.toml` at tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C) and ff_hot (1.98 V, 70 °C). Minimum and maximum are taken over those corners and, where the row says so, over fixed-seed mismatch draws. The View column says whether a figure comes from transistors with the extracted stage and bias ("extracted stage", the ladder, comparators and phase generator on their schematics), from the extracted stage alone ("extracted") or from the real-number model ("model"), whose parameters come from block simulations of the same corner and draw.
+The figures come from the clean-clone run of `.ci/run` named in the README (commit 4a9efe8), which runs `signoff run signoff/lodecyc.toml` at tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C) and ff_hot (1.98 V, 70 °C). Minimum and maximum are taken over those corners and, where the row says so, over fixed-seed mismatch draws. The View column says whether a figure comes from transistors with the extracted stage and bias ("extracted stage", the ladder, comparators and phase generator on their schematics), from the extracted stage alone ("extracted") or from the real-number model ("model"), whose parameters come from block simulations of the same corner and draw.
 
 | Parameter | Min | Typ | Max | Unit | Bench | View |
 |---|---|---|---|---|---|---|
@@ -57,11 +57,11 @@ The figures come from the clean-clone run of `.ci/run` named in the README (comm
 | Span, code of 1.2 V less code of 0.6 V (768 ideal), corners and five draws at tt | 768 | 768 | 768 | LSB | convert | extracted stage |
 | Offset, code of 0.9 V less 512, corners | +2 | +2 | +3 | LSB | convert | extracted stage |
 | Offset over five draws at tt | −10 | | +19 | LSB | convert | extracted stage |
-| INL, endpoint fit, untrimmed, ten draws at each corner | 0 | | 0.10 | LSB | model_inl | model |
+| INL, endpoint fit, untrimmed, ten draws at each corner | 0 | | 0.14 | LSB | model_inl | model |
 | DNL, same runs | 0 | | 0.10 | LSB | model_inl | model |
 | INL with swapping off, same draws | 0 | | 0.19 | LSB | model_inl | model |
-| SNDR, 249.51 Hz at −1 dBFS, with estimated noise | 56.8 | 57.3 | 57.3 | dB | model_sndr | model |
-| SNDR with the input-referred offset at ±40 mV | 56.7 | | | dB | model_sndr | model |
+| SNDR, 249.51 Hz at −1 dBFS, with estimated noise | 57.80 | 58.58 | 58.99 | dB | model_sndr | model |
+| SNDR with the input-referred offset at ±40 mV | 57.80 | | | dB | model_sndr | model |
 | Model codes against transistor codes at 0.51, 0.6, 1.2 and 1.29 V | | | 1 | LSB | agree | model, extracted stage |
 | Supply current at 2 kS/s, tt | | 1.55 | | uA | supply | extracted stage |
 | of which the controller (replica on kit cells) | | 0.05 | | uA | supply | extracted stage |
@@ -73,7 +73,7 @@ The figures come from the clean-clone run of `.ci/run` named in the README (comm
 | Comparator trip error with the ladder, five draws | | | 12.2 | mV | trip | schematic |
 | Phase-1 against phase-3 sample of OUT | 35.0 | 41.8 | 71.6 | uV | kick | extracted stage |
 
-INL and DNL come from a ramp of ten steps an LSB without noise, so they are resolved to 0.1 LSB. The specification asks for at most 1 LSB of INL and at least 56 dB of SNDR at the worst corner, with 59 dB as a stretch goal. The INL is met by a wide margin. The SNDR is set by the sampled noise of the OTA (about 200 to 280 uV at OUT in each phase, from .noise), and it misses the stretch goal at every corner. The phase-1 against phase-3 sample difference misses the project's own 50 uV at ff_hot. It enters the conversion mostly as offset, and the model carries it. The noise is an estimate from closed-loop .noise plus kT/C, because ngspice has no periodic noise analysis.
+INL and DNL come from a ramp of ten steps an LSB without noise, so they are resolved to 0.1 LSB. The specification asks for at most 1 LSB of INL and at least 56 dB of SNDR at the worst corner, with 59 dB as a stretch goal. The INL is met by a wide margin. The SNDR is set by the sampled noise of the OTA (about 120 to 230 uV held in each phase, from .noise), and it misses the stretch goal at every corner, by 0.01 dB at ss_cold. The phase-1 against phase-3 sample difference misses the project's own 50 uV at ff_hot. It enters the conversion mostly as offset, and the model carries it. The noise is an estimate from closed-loop .noise across each sampling capacitor, which carries the kT/C of its switches, because ngspice has no periodic noise analysis.
 
 The ladder draws its current from VREFP and VREFN and is not part of the supply current. The stage occupies 150 × 190 um (28,500 um²) and the bias 78.7 × 33.7 um. The controller is 178 sky130_fd_sc_hd cells (2,085 um² of cells) and routes without violation in the kit's stock OpenROAD flow, with 0.755 ns of slack at the slow corner and 0.107 ns at the fast corner under a 5% derate (both hold slacks).
 

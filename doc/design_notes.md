@@ -68,19 +68,22 @@ These notes keep each design failure met while building the converter, with its 
 - **Stage transient off by up to 1.5 mV at the default reltol.** Against a run at reltol 1e-5, the residues read 0.2 to 1.5 mV away at the default 1e-3, and about 210 uV away at 2e-4 and 3e-4, from the first phase 1 on. X and H_TOP ring against each other under the trapezoidal rule after the strobe. Breakpoints every 1 to 4 ns at each phase edge and strobe, chgtol at 1e-16 and Gear at the default reltol all left 200 uV or more. At reltol 1e-4 the residues are within 8 uV of 1e-5, so the stage transient runs there. With five levels it took 140 to 175 s of the 180 to 212 s of a characterisation, against the minute of the plan (next item).
 - **Trip search shortened.** The trip deck holds the whole fixture (stage, bias and phase generator as well), so each strobe costs about ten times its time in the trip bench. A single strobe 5 ns after the operating point, read at 14 ns with the same 100 ps step, gives the trip points of the 0.3 us runs (1.00278 and 0.80161 V at tt) in 20 runs of 1 s.
 - **Leakage on the X island.** Through the noiseless 1 TOhm DC path of the noise deck, leakage into X moved OUT by 17 mV at tt, and at ss_cold one correction still left OUT on the rail in phases 2 and 4. The deck shifts the path three times until OUT sits at its level, and checks X and OUT before any figure.
-- **Sampled noise above the review's formula.** The integrated noise at OUT in phase 1 is 186 uV at tt and 203 uV at ff_hot, against 88 and 99 uV from n(1 + gm3/gm1)kT/(βCc). At ff_hot the input pair gives 121 uV of it, the 18 sink devices at OUT 96 uV, the mirror 68 uV, the on switches 60 uV, the nulling resistor 58 uV, the second stage 55 uV and the bias 48 uV. The formula counts only the pair and the mirror, and even these give 139 uV at OUT, 40% above its one-pole bandwidth. With kT/C on both sides the largest difference over phases 1 to 4 is 80% at tt, 103% at ss_cold and 74% at ff_hot.
+- **Sampled noise above the review's formula.** The first noise deck integrated .noise at OUT up to 100 MHz and added kT/C. In phase 1 that gave 186 uV at tt and 203 uV at ff_hot, against 88 and 99 uV from n(1 + gm3/gm1)kT/(βCc). The comparison also set the noise at OUT without kT/C against the formula with it.
+- **Noise at OUT is not what the capacitor holds.** The switches and the capacitor that samples filter the noise of OUT, and in phase 2 CB holds OUT less X. The deck now reads .noise across the sampling capacitor (CA in phases 1 and 3, CB in phase 2, CH in phase 4 and in track) up to 1 GHz, and that is the held noise of the model, kT/C of the switches included. At tt the held noise fell from 197, 258 and 224 uV to 167, 122 and 200 uV in phases 1, 2 and 4, and from 64 to 57 uV in track. A single kit switch on 1 pF gives 58.6 uV in .noise against 64.4 uV of kT/C, and the switches give 31 of the 203 uV of phase 1 at ff_hot, so the shortfall moves the held noise by under 0.3%. noise_formula compares the held noise with the formula plus kT/C. On the extracted stage at ff_hot it reads 57.8% (194 uV against 123 uV in phase 1).
+- **Noise formula out of reach with this OTA.** On the schematic at ff_hot phase 1 holds 203 uV: input pair 120 uV, sinks at OUT 103, mirror 68, nulling resistor 64, second stage 60, XMB 34, bias block 32, switches 31 and tail 26. The pair and mirror alone lie 12% above the formula in phase 1 and 21% in phase 4, so every other device together would have to stay near 47 uV in phase 4, a third of what it gives now. Two changes were tried on the schematic (unchanged 64.1%). Tail, sink and bias units of w 0.55 l 20 in place of w 2 l 8, RZ at l 40 and 2 pF from IBIAS to VSS gave 60.5%, because the lower RZ cost margin and raised the pair's share. Adding 2 pF from OUT to VSS, with RZ at l 170 to restore the margin, gave 36.5% (SNDR 58.4 dB against 57.7 dB), at the cost of falling slew near 0.26 V/us against the 0.2 V/us budget (estimated) and eight MIM units that are not drawn. Neither was adopted, and the row stays pending with its three attempts.
 - **Stage transient too long for thirty runs.** The inl row takes ten draws at each corner, and every run characterises its own blocks. With five levels and three track cycles the stage transient took 140 to 175 s. It then ran three levels (+0.39, +0.035 and −0.39 V from VCM, with D of +1, 0 and −1) through two bits after two track cycles, about 80 s. Each phase edge costs about 220 time points through the phase generator's kit cells, so the transient now stops after phase 1 of bit 2, which still shows all five phase starts at each level. On the parameter files of the clean-clone run the one-bit fit changed none of the agreement codes at any corner, and 3 of 2001 codes from 0.46 to 1.34 V at tt (1 at ff_hot) by one LSB, in the model without noise. The stage transient takes 37 s alone at tt, and a characterisation without the noise deck about 62 s.
 - **Open-loop sweep missed OUT at 0.5 V in a mismatch draw.** The follower puts OUT at the target plus Vos, and the first sweep spanned ±2 mV, so a draw with 2.6 mV of offset never crossed 0.5 V. The sweep now spans ±12 mV, twice the largest Vos allowed.
-- **Track noise counted the OTA.** The first parameter files gave the track phase the integrated noise at OUT (about 280 uV). In track CH lies between VIN and VCM, so it holds kT/C of CH alone (64 uV at tt), and that is what the model now adds to the first sample.
+- **Track noise counted the OTA.** The first parameter files gave the track phase the integrated noise at OUT (about 280 uV). In track CH lies between VIN and VCM, so it holds about kT/C of CH alone (64 uV at tt). The noise across CH, which the deck now reads, gives 57 uV there.
 
 ## Model
 
 `model/lodecyc_model.sv` follows the charge equations of the stage and is clocked by `rtl/lodecyc_ctrl.sv`. The figures below are from `signoff sim` runs of single benches at one corner, with the stage and bias extracted.
 
 - **Icarus took no string case, associative array or unpacked task port.** The parameter reader compares names in an if chain, a bit mask tracks the eighteen single-value items, and the fit keeps its intermediate values in module variables.
-- **Injection from the transient, not from a guess.** The model walks the charge equations with OUT held at the values of the stage transient and takes, for each phase start, the charge that the X island must gain to reach them. The mean over the levels is kept, and what it leaves against the level is fitted as a gain of the first sample and of a bit. A stage written through the same equations with known charges (`tests/cases/synthetic_params.py`) is fitted to within 1 nV. On the extracted stage at tt the fit leaves 4 uV rms.
+- **Injection from the transient, not from a guess.** The model walks the charge equations with OUT held at the values of the stage transient and takes, for each phase start, the charge that the X island must gain to reach them. The mean over the levels is kept, and what it leaves against the level is fitted as a gain of the first sample and of a bit. A stage written through the same equations with known charges (`tests/cases/synthetic_params.py`) is fitted to within 1 nV. On the extracted stage the fit of one bit at three levels leaves 0.2 to 1.7 uV rms over the ten draws at tt, and at most 5.2 uV at any corner (model_inl, clean-clone run of 4a9efe8).
 - **Edges a quarter LSB below k LSB.** The sum of the decisions runs in half-LSB steps and the code is (sum + 1024) >> 1, so the ideal stage places every code edge a quarter LSB below (VIN − VREFN)/LSB = k. The directed tests of the model and the controller bench place their levels with this in mind.
-- **SNDR close to the row.** With about 200 to 280 uV of sampled noise at OUT in each phase, the model reads 57.3 dB at tt, 57.3 dB at ss_cold and 56.8 dB at ff_hot, so the 59 dB stretch row is missed everywhere. The noise at OUT is 1.7 to 2 times the review's formula (model characterisation, above).
-- **Short CH unit not caught.** A CH unit drawn 15.8 by 2 um leaves CH at 505 fF instead of 895 fF at ff_hot, because CH is two units. The swap makes the stage independent of CH, so only the kT/C of the CH samples grows (73 to 97 uV in track), and the SNDR falls from 56.79 to 56.46 dB, above the row. With the unit drawn 2 by 2 um (7.5 fF), the kit's smallest, a schematic run at ff_hot reads 57.26 dB against 57.66 dB unfaulted, because the CH samples then carry the kT/C of one unit and phases 1 and 3 a higher noise gain. That is within 2% of leaving the unit out, so no slip in one of the two CH units can fail the row. The fault stays in as a listed miss.
-- **CI past its 30 minutes.** The first clean-clone run with the model took 37 minutes, 31 of them in the lodecyc specification and 5 in its faults. The INL, agreement and imposed-error benches now leave out the noise deck, the INL ramp has ten steps an LSB instead of sixteen, both configurations run beside the tests, and the conversion deck is 5 to 7% faster. The next run took 33 minutes (214 core-minutes, 73 of them in the thirty model_inl runs).
+- **SNDR below the stretch row.** With the noise taken at OUT (about 200 to 280 uV in each phase) the model read 57.3 dB at tt, 57.3 dB at ss_cold and 56.8 dB at ff_hot. With the noise held across each sampling capacitor (120 to 230 uV) it reads 58.58, 58.99 and 57.80 dB in the clean-clone run of 4a9efe8, so the 59 dB stretch row is still missed at every corner, by 0.01 dB at ss_cold.
+- **Short CH unit not caught.** A CH unit drawn 15.8 by 2 um leaves CH at 505 fF instead of 895 fF at ff_hot, because CH is two units. The swap makes the stage independent of CH, so only the kT/C of the CH samples and the noise gain of phases 1 and 3 grow, and the SNDR falls from 57.80 to 57.60 dB (clean-clone run of 4a9efe8), above the row. With the unit drawn 2 by 2 um (7.5 fF), the kit's smallest, a schematic run at ff_hot reads 57.26 dB against 57.66 dB unfaulted, because the CH samples then carry the kT/C of one unit and phases 1 and 3 a higher noise gain. That is within 2% of leaving the unit out, so no slip in one of the two CH units can fail the row. The fault stays in as a listed miss.
+- **Datasheet run stopped on a missed row.** `signoff sim` ends with an error when a binding row is missed, and noise_formula is. The datasheet target therefore takes its sine record from sndr_record, a bench of `configs/datasheet.toml` that runs the same command and holds no row.
+- **CI past its 30 minutes.** The first clean-clone run with the model took 37 minutes, 31 of them in the lodecyc specification and 5 in its faults. The INL, agreement and imposed-error benches now leave out the noise deck, the INL ramp has ten steps an LSB instead of sixteen, both configurations run beside the tests, and the conversion deck is 5 to 7% faster. The next run took 33 minutes (214 core-minutes, 73 of them in the thirty model_inl runs). In the second attempt the stage transient stops after one bit, the open-loop sweeps take seven points, and the kick and steps benches lead the project rows, so that short runs fill the end. The clean-clone run of 4a9efe8 took 23 minutes (151 core-minutes, 43 of them in model_inl, where a characterisation now takes 69 s), with the specification done at 20 minutes and the faults at 23.
 
