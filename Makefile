@@ -98,7 +98,7 @@ datasheet_plots: all
 	  --loop-curve $(DATASHEET_RUNS).loop_curve/spec/loop_curve/tt \
 	  --loop-bench $(DATASHEET_RUNS).loop/spec/loop/tt_temp_27.0 \
 	  --startup $(DATASHEET_RUNS).startup_curve/spec/startup_curve \
-	  --model-inl $(DATASHEET_RUNS).model_inl/spec/model_inl/tt_sample_1 \
+	  --model-inl $(DATASHEET_RUNS).model_inl/spec/model_inl/tt_sample_2 \
 	  --model-sndr $(DATASHEET_RUNS).sndr_record/spec/sndr_record/tt \
 	  --imposed doc/imposed.csv
 
