@@ -69,8 +69,8 @@ These notes keep each design failure met while building the converter, with its 
 - **Trip search shortened.** The trip deck holds the whole fixture (stage, bias and phase generator as well), so each strobe costs about ten times its time in the trip bench. A single strobe 5 ns after the operating point, read at 14 ns with the same 100 ps step, gives the trip points of the 0.3 us runs (1.00278 and 0.80161 V at tt) in 20 runs of 1 s.
 - **Leakage on the X island.** Through the noiseless 1 TOhm DC path of the noise deck, leakage into X moved OUT by 17 mV at tt, and at ss_cold one correction still left OUT on the rail in phases 2 and 4. The deck shifts the path three times until OUT sits at its level, and checks X and OUT before any figure.
 - **Sampled noise above the review's formula.** The first noise deck integrated .noise at OUT up to 100 MHz and added kT/C. In phase 1 that gave 186 uV at tt and 203 uV at ff_hot, against 88 and 99 uV from n(1 + gm3/gm1)kT/(βCc). The comparison also set the noise at OUT without kT/C against the formula with it.
-- **Noise at OUT is not what the capacitor holds.** The switches and the capacitor that samples filter the noise of OUT, and in phase 2 CB holds OUT less X. The deck now reads .noise across the sampling capacitor (CA in phases 1 and 3, CB in phase 2, CH in phase 4 and in track) up to 1 GHz, and that is the held noise of the model, kT/C of the switches included. At tt the held noise fell from 197, 258 and 224 uV to 167, 122 and 200 uV in phases 1, 2 and 4, and from 64 to 57 uV in track. A single kit switch on 1 pF gives 58.6 uV in .noise against 64.4 uV of kT/C, and the switches give 31 of the 203 uV of phase 1 at ff_hot, so the shortfall moves the held noise by under 0.3%. noise_formula compares the held noise with the formula plus kT/C. On the extracted stage at ff_hot it reads 57.8% (194 uV against 123 uV in phase 1).
-- **Noise formula out of reach with this OTA.** On the schematic at ff_hot phase 1 holds 203 uV: input pair 120 uV, sinks at OUT 103, mirror 68, nulling resistor 64, second stage 60, XMB 34, bias block 32, switches 31 and tail 26. The pair and mirror alone lie 12% above the formula in phase 1 and 21% in phase 4, so every other device together would have to stay near 47 uV in phase 4, a third of what it gives now. Two changes were tried on the schematic (unchanged 64.1%). Tail, sink and bias units of w 0.55 l 20 in place of w 2 l 8, RZ at l 40 and 2 pF from IBIAS to VSS gave 60.5%, because the lower RZ cost margin and raised the pair's share. Adding 2 pF from OUT to VSS, with RZ at l 170 to restore the margin, gave 36.5% (SNDR 58.4 dB against 57.7 dB), at the cost of falling slew near 0.26 V/us against the 0.2 V/us budget (estimated) and eight MIM units that are not drawn. Neither was adopted, and the row stays pending with its three attempts.
+- **Noise at OUT is not what the capacitor holds.** The switches and the capacitor that samples filter the noise of OUT, and in phase 2 CB holds OUT less X. The deck now reads .noise across the sampling capacitor (CA in phases 1 and 3, CB in phase 2, CH in phase 4 and in track) up to 1 GHz, and that is the held noise of the model, kT/C of the switches included. In the characterisation at tt (`configs/characterise.toml`, extracted stage) the held noise fell from 197, 258 and 224 uV to 167, 122 and 200 uV in phases 1, 2 and 4, and from 64 to 57 uV in track. A single kit switch on 1 pF gives 58.6 uV in .noise against 64.4 uV of kT/C, and the switches give 31 of the 203 uV of phase 1 at ff_hot, so the shortfall moves the held noise by under 0.3%. noise_formula compares the held noise with the formula plus kT/C. On the extracted stage at ff_hot it reads 57.8% (194 uV against 123 uV in phase 1).
+- **Noise formula out of reach with this OTA.** A rerun of the noise deck of model_sndr on the schematic at ff_hot, with the share of each device printed, gives 203 uV in phase 1: input pair 120 uV, sinks at OUT 103, mirror 68, nulling resistor 64, second stage 60, XMB 34, bias block 32, switches 31 and tail 26. The pair and mirror alone lie 12% above the formula in phase 1 and 21% in phase 4, so every other device together would have to stay near 47 uV in phase 4, a third of what it gives now. Two changes were tried on the schematic (unchanged 64.1%). Tail, sink and bias units of w 0.55 l 20 in place of w 2 l 8, RZ at l 40 and 2 pF from IBIAS to VSS gave 60.5%, because the lower RZ cost margin and raised the pair's share. Adding 2 pF from OUT to VSS, with RZ at l 170 to restore the margin, gave 36.5% (SNDR 58.4 dB against 57.7 dB), at the cost of falling slew near 0.26 V/us against the 0.2 V/us budget (estimated) and eight MIM units that are not drawn. Neither was adopted, and the row stays pending with its three attempts.
 - **Stage transient too long for thirty runs.** The inl row takes ten draws at each corner, and every run characterises its own blocks. With five levels and three track cycles the stage transient took 140 to 175 s. It then ran three levels (+0.39, +0.035 and −0.39 V from VCM, with D of +1, 0 and −1) through two bits after two track cycles, about 80 s. Each phase edge costs about 220 time points through the phase generator's kit cells, so the transient now stops after phase 1 of bit 2, which still shows all five phase starts at each level. On the parameter files of the clean-clone run the one-bit fit changed none of the agreement codes at any corner, and 3 of 2001 codes from 0.46 to 1.34 V at tt (1 at ff_hot) by one LSB, in the model without noise. The stage transient takes 37 s alone at tt, and a characterisation without the noise deck about 62 s.
 - **Open-loop sweep missed OUT at 0.5 V in a mismatch draw.** The follower puts OUT at the target plus Vos, and the first sweep spanned ±2 mV, so a draw with 2.6 mV of offset never crossed 0.5 V. The sweep now spans ±12 mV, twice the largest Vos allowed.
 - **Track noise counted the OTA.** The first parameter files gave the track phase the integrated noise at OUT (about 280 uV). In track CH lies between VIN and VCM, so it holds about kT/C of CH alone (64 uV at tt). The noise across CH, which the deck now reads, gives 57 uV there.
