@@ -35,7 +35,7 @@ The figures below come from one run of `.ci/run` on a clean clone, which runs `s
 | Largest code error against the code of 0.9 V | 0 LSB | 0 LSB | 0 LSB | at most 4 | convert | extracted stage |
 | Offset, code of 0.9 V less 512 | +2 LSB | +2 LSB | +3 LSB | reported | convert | extracted stage |
 | Offset over five mismatch draws | −10 to +19 LSB | | | ±51 LSB, mean and 3σ (own) | convert | extracted stage |
-| Supply current at 2 kS/s | 1.55 uA | | | at most 3 uA | supply | extracted stage |
+| Supply current at 2 kS/s | 1.56 uA | | | at most 3 uA | supply | extracted stage |
 | Loop gain in the doubling phase, lower of 0 and 70 C | 83.5 dB | 80.7 dB | 84.9 dB | at least 70 dB | loop | extracted |
 | Phase margin in the doubling phase, lower of 0 and 70 C | 76.2 deg | 76.9 deg | 75.7 deg | at least 55 deg | loop | extracted |
 | Bias current 200 us after a 10 or 1000 us ramp | 49.4 nA | 40.3 nA | 63.7 nA | at least 20 nA | startup | extracted |

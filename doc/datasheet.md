@@ -63,7 +63,7 @@ The figures come from the clean-clone run of `.ci/run` named in the README (comm
 | SNDR, 249.51 Hz at −1 dBFS, with estimated noise | 57.80 | 58.58 | 58.99 | dB | model_sndr | model |
 | SNDR with the input-referred offset at ±40 mV | 57.80 | | | dB | model_sndr | model |
 | Model codes against transistor codes at 0.51, 0.6, 1.2 and 1.29 V | | | 1 | LSB | agree | model, extracted stage |
-| Supply current at 2 kS/s, tt | | 1.55 | | uA | supply | extracted stage |
+| Supply current at 2 kS/s, tt | | 1.56 | | uA | supply | extracted stage |
 | of which the controller (replica on kit cells) | | 0.05 | | uA | supply | extracted stage |
 | OTA loop gain in the doubling phase, OUT at 0.5 to 1.3 V, 0 and 70 °C | 80.7 | 83.5 | | dB | loop | extracted |
 | Phase margin in the doubling phase | 75.7 | 76.2 | | deg | loop | extracted |
