@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed, by reading and hand calcu
      - A planted CH at a tenth of its size gives an SNDR of 55.7 to 56.7 dB and may pass. The real MIM draws show a no-swap INL of only 0.05 to 0.14 LSB.
      - major
      - The planted fault draws a CH unit with a side ten times too short. The datasheet adds INL against an imposed CB/CA error of 0 to 1%.
-     - The fault fault_ch_unit (tests/faults/ch_unit_short.patch) draws one CH unit 15.8 by 2 um, the kit's shortest side, in the schematic and the layout, and LVS still matches. CH is two units here (H1 and H2 of the array), so CH falls only from 895 to 505 fF at ff_hot, and the model's SNDR moves from 57.80 to 57.60 dB, which the sndr row does not catch. The 48 to 51 dB of the fix took CH as one capacitor. A schematic run with the unit drawn 2 by 2 um, the kit's smallest, reads 57.26 dB against 57.66 dB unfaulted at ff_hot. Its 7.5 fF is within 2% of leaving the unit out, so no slip in one CH unit moves the SNDR below 56 dB, and the design is not changed to make one. The fault stays in as a listed miss in signoff/pending. ``make imposed`` sweeps an imposed CB/CA error of 0 to 1% in both modes (doc/imposed.csv and the datasheet's plot): the INL stays at 0.09 LSB with swapping and reaches 1.56 LSB without.
+     - The fault fault_ch_unit (tests/faults/ch_unit_short.patch) draws one CH unit 15.8 by 2 um, the kit's shortest side, in the schematic and the layout, and LVS still matches. CH is two units here (H1 and H2 of the array), so CH falls only from 895 to 505 fF at ff_hot, and the model's SNDR moves from 57.80 to 57.60 dB, which the sndr row does not catch. The 48 to 51 dB of the fix took CH as one capacitor. A schematic run with the unit drawn 2 by 2 um, the kit's smallest, reads 57.26 dB against 57.66 dB unfaulted at ff_hot. Its 7.5 fF is within 2% of leaving the unit out, so no slip in one CH unit moves the SNDR below 56 dB, and the design is not changed to make one. The fault stays in as a listed miss in signoff/pending. The couplings bench counts the units of the array that the extraction shows at another size than most of them (row array_unit_size, at most 0), and the same patch, planted as fault_ch_unit_array, fails that row. ``make imposed`` sweeps an imposed CB/CA error of 0 to 1% in both modes (doc/imposed.csv and the datasheet's plot): the INL stays at 0.09 LSB with swapping and reaches 1.56 LSB without.
    * - 9
      - Minimum switches at ss_cold are 0.1 to 0.25 MOhm at 0.9 V, which adds a pole inside the φ1 loop and misses φ4 settling.
      - minor

@@ -7,6 +7,8 @@ CELL = "sc_stage"
 TOP_PLATES = {"X": None, "A_TOP": "A_BOT", "B_TOP": "B_BOT", "H_TOP": "H_BOT"}
 BOTTOM_PLATES = ["A_BOT", "B_BOT", "H_BOT"]
 REFERENCE_DRIVES = {"refp": "A_BOT_REFP", "refn": "A_BOT_REFN", "cm": "A_BOT_CM"}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+ARRAY_PINS = [{"A_TOP", "A_BOT"}, {"B_TOP", "B_BOT"}, {"H_TOP", "H_BOT"}, {"VSS"}]
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?$")
@@ -67,6 +69,52 @@ def read_capacitors(text, cell=CELL):
     return capacitors
 
 
+def read_units(text, cell=CELL):
+    """MIM capacitors of the cell's subcircuit, as (nets, w, l) with nets in capitals."""
+    inside = False
+    units = []
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("x"):
+            continue
+        models = [index for index, word in enumerate(words) if word.lower() == MIM]
+        if not models:
+            continue
+        size = {}
+        for word in words[models[0] + 1:]:
+            name, _, value = word.partition("=")
+            size[name.lower()] = value
+        try:
+            width, length = float(size["w"]), float(size["l"])
+        except (KeyError, ValueError):
+            raise NetlistError(f"MIM line '{line}' has no numeric w and l")
+        nets = frozenset(net.upper() for net in words[1:models[0]])
+        units.append((nets, width, length))
+    return units
+
+
+def array_figures(units):
+    """Units of CA, CB, CH and the dummy ring, and how many differ from the common size."""
+    array = [(width, length) for nets, width, length in units if set(nets) in ARRAY_PINS]
+    if not array:
+        raise NetlistError("no MIM unit of the capacitor array in the netlist")
+    sizes = {}
+    for size in array:
+        sizes[size] = sizes.get(size, 0) + 1
+    common, count = max(sizes.items(), key=lambda item: item[1])
+    if 2 * count <= len(array):
+        raise NetlistError("no unit size is held by most of the capacitor array")
+    return {"array_units": len(array), "array_units_off": len(array) - count,
+            "array_unit_w_um": common[0], "array_unit_l_um": common[1]}
+
+
 def between(capacitors, net, others):
     total = 0.0
     for first, second, value in capacitors:
@@ -112,8 +160,9 @@ def main():
         return 2
     try:
         with open(path) as handle:
-            capacitors = read_capacitors(handle.read())
-        values = figures(capacitors)
+            text = handle.read()
+        values = figures(read_capacitors(text))
+        values.update(array_figures(read_units(text)))
     except (OSError, NetlistError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1

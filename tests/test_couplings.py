@@ -52,6 +52,44 @@ class WorstTest(unittest.TestCase):
             self.assertAlmostEqual(self.worst(order)["coupling_reference_max_ff"], 0.08)
 
 
+class ArrayTest(unittest.TestCase):
+    UNIT = (frozenset({"VSS"}), 15.8, 15.8)
+
+    def test_known_array(self):
+        values = couplings.array_figures(couplings.read_units(read("couplings_array.spice")))
+        self.assertEqual(values["array_units"], 20)
+        self.assertEqual(values["array_units_off"], 1)
+        self.assertEqual((values["array_unit_w_um"], values["array_unit_l_um"]), (15.8, 15.8))
+
+    def test_either_order(self):
+        short = (frozenset({"H_TOP", "H_BOT"}), 15.8, 2.0)
+        units = [short] + [self.UNIT] * 4
+        for order in (units, units[::-1]):
+            self.assertEqual(couplings.array_figures(order)["array_units_off"], 1)
+
+    def test_two_off(self):
+        units = [self.UNIT] * 5 + [(frozenset({"A_TOP", "A_BOT"}), 7.9, 15.8)] * 2
+        self.assertEqual(couplings.array_figures(units)["array_units_off"], 2)
+
+    def test_outside_array(self):
+        units = [self.UNIT] * 3 + [(frozenset({"ZERO", "OUT"}), 27.4, 27.4)]
+        self.assertEqual(couplings.array_figures(units)["array_units_off"], 0)
+
+    def test_no_majority(self):
+        units = [self.UNIT] * 2 + [(frozenset({"VSS"}), 2.0, 2.0)] * 2
+        with self.assertRaises(couplings.NetlistError):
+            couplings.array_figures(units)
+
+    def test_no_array(self):
+        with self.assertRaises(couplings.NetlistError):
+            couplings.array_figures(couplings.read_units(read("couplings_garbled.spice")))
+
+    def test_garbled_size(self):
+        with self.assertRaises(couplings.NetlistError):
+            couplings.read_units(".subckt sc_stage X OUT\n"
+                                 "X1 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=1x\n.ends\n")
+
+
 class RefusedNetlistTest(unittest.TestCase):
     def test_no_capacitors(self):
         capacitors = couplings.read_capacitors(read("couplings_no_capacitors.spice"))

@@ -51,6 +51,7 @@ The figures below come from one run of `.ci/run` on a clean clone, which runs `s
 | Phase 1 against phase 3 sample of OUT | 41.8 uV | 35.0 uV | 71.6 uV | at most 50 uV (own, missed) | kick | extracted stage |
 | Coupling from a top-plate net to OUT and the bottom plates | 0.0015 fF | | | at most 0.5 fF (own) | couplings | extracted |
 | Coupling from a reference drive to A_TOP | 0 fF | | | at most 0.1 fF (own) | couplings | extracted |
+| Units of the capacitor array drawn off the common unit | 0 of 20 | | | 0 (own) | couplings | extracted |
 | INL, endpoint fit, swapping on, ten mismatch draws | 0 to 0.10 LSB | 0.09 to 0.14 LSB | 0 to 0.10 LSB | at most 1 LSB | model_inl | model |
 | INL of the same draws with swapping off | 0 to 0.19 LSB | 0.07 to 0.19 LSB | 0 to 0.18 LSB | reported | model_inl | model |
 | SNDR, 249.5 Hz sine at −1 dBFS, with the estimated noise | 58.58 dB | 58.99 dB | 57.80 dB | at least 56 dB (59 dB stretch, missed) | model_sndr | model |
