@@ -76,38 +76,21 @@ class CharacterisationError(Exception):
 
 
 # NETLIST
-# The couplings reader joins continuation lines and drops comments the same way.
-def logical_lines(text):
-    try:
-        return couplings.logical_lines(text)
-    except couplings.NetlistError as error:
-        raise CharacterisationError(str(error)) from None
-
-
 def subckt_instances(text, cell):
     """Instances of a subcircuit as (name, nets in capitals, model in lower case)."""
-    inside = False
-    found = False
+    try:
+        lines = couplings.cell_lines(text, cell)
+    except couplings.NetlistError as error:
+        raise CharacterisationError(str(error)) from None
     instances = []
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-            found = found or inside
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or not keyword.startswith("x"):
+    for line, words in lines:
+        if not words[0].lower().startswith("x"):
             continue
         positional = [word for word in words[1:] if "=" not in word]
         if len(positional) < 2:
             raise CharacterisationError(f"instance line '{line}' has no nets and model")
         instances.append((words[0], [net.upper() for net in positional[:-1]],
                           positional[-1].lower()))
-    if not found:
-        raise CharacterisationError(f"no subcircuit {cell} in the netlist")
     return instances
 
 

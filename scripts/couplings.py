@@ -40,11 +40,11 @@ def logical_lines(text):
     return lines
 
 
-def read_capacitors(text, cell=CELL):
-    """Capacitors of the cell's subcircuit, as (net, net, farads) with nets in capitals."""
+def cell_lines(text, cell=CELL):
+    """Logical lines of the cell's subcircuit, each with its words."""
     inside = False
     found = False
-    capacitors = []
+    lines = []
     for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
@@ -57,35 +57,31 @@ def read_capacitors(text, cell=CELL):
         if keyword == ".ends":
             inside = False
             continue
-        if not inside:
-            continue
-        if keyword.startswith("c"):
+        if inside:
+            lines.append((line, words))
+    if not found:
+        raise NetlistError(f"no subcircuit {cell} in the netlist")
+    return lines
+
+
+def read_capacitors(text, cell=CELL):
+    """Capacitors of the cell's subcircuit, as (net, net, farads) with nets in capitals."""
+    capacitors = []
+    for line, words in cell_lines(text, cell):
+        if words[0].lower().startswith("c"):
             if len(words) != 4:
                 raise NetlistError(f"capacitor line '{line}' does not have two nets and a value")
             value = farads(words[3])
             capacitors.append((words[1].upper(), words[2].upper(), value))
-    if not found:
-        raise NetlistError(f"no subcircuit {cell} in the netlist")
     return capacitors
 
 
 def read_units(text, cell=CELL):
     """MIM capacitors of the cell's subcircuit, as (nets, w, l) with nets in capitals."""
-    inside = False
     units = []
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside or not keyword.startswith("x"):
-            continue
+    for line, words in cell_lines(text, cell):
         models = [index for index, word in enumerate(words) if word.lower() == MIM]
-        if not models:
+        if not words[0].lower().startswith("x") or not models:
             continue
         size = {}
         for word in words[models[0] + 1:]:
