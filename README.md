@@ -74,7 +74,7 @@ The extraction moves a few figures against the schematic. Before the last change
 
 ## Layout
 
-The stage is drawn by one Magic script, `layout/sc_stage.tcl`, from the kit's device generators. It measures 150 × 190 um (28,500 um²), with the OTA and its bias row at the top, the 4 × 5 MIM array (CA, CB and CH in a common-centroid core and 14 dummies) in the middle and the switch row with its local inverters at the bottom. The bias (`layout/bias.tcl`) measures 78.7 × 33.7 um. `signoff/sc_stage.toml` runs the kit's KLayout deck and Magic's full rules, netgen LVS against `cells/sc_stage.spice` and the extracted loop bench, and ends SIGNOFF PASS.
+The stage is drawn by one Magic script, `layout/sc_stage.tcl`, from the kit's device generators. It measures 150 × 190 um (28,500 um²), with the OTA and its bias row at the top, the 4 × 5 MIM array (CA, CB and CH in a common-centroid core and 14 dummies) in the middle and the switch row with its local inverters at the bottom. The bias (`layout/bias.tcl`) measures 78.7 × 33.7 um. `signoff/sc_stage.toml` runs the kit's KLayout deck and Magic's full rules, netgen LVS against `cells/sc_stage.spice`, the extracted loop bench and the couplings bench, which reads the coupling capacitors and the array's MIM units from the extraction, and ends SIGNOFF PASS.
 
 ![Drawn stage](doc/sc_stage_layout.png)
 
