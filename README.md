@@ -87,7 +87,7 @@ make convert VIN=0.73
 make check
 ```
 
-`make convert` builds the controller views and the layout, converts the level given (0.5 to 1.3 V) once on transistors at tt with the extracted stage, and prints the code, the ideal code and the run time, in a little over a minute. A level outside the range or not a number is refused before anything runs. `make check` runs the controller and script tests and the target test, then `signoff run` on each configuration in `signoff/`, prints the run time of every bench run and then `signoff/pending`. Only a last line of SIGNOFF PASS from `signoff` means that a design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The continuous integration script `.ci/run` installs the Debian packages it needs and calls `make check`, which took 23 and 27 minutes on 8 cores in the last two clean-clone runs (commits 4a9efe8 and 9415017, 151 and 178 core-minutes for the same benches), against the 30 minutes that the project aims at. Thirty model_inl runs, each characterising its own corner and draw, take 43 to 47 of those core-minutes.
+`make convert` builds the controller views and the layout, converts the level given (0.5 to 1.3 V) once on transistors at tt with the extracted stage, and prints the code, the ideal code and the run time, in a little over a minute. A level outside the range or not a number is refused before anything runs. `make check` runs the controller and script tests and the target test, then `signoff run` on each configuration in `signoff/`, prints the run time of every bench run and then `signoff/pending`. Only a last line of SIGNOFF PASS from `signoff` means that a design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The continuous integration script `.ci/run` installs the Debian packages it needs and calls `make check`, which took 23, 27 and 27 minutes on 8 cores in the last three clean-clone runs with the present faults (commits 4a9efe8, 9415017 and 979bd35, 151, 178 and 180 core-minutes), against the 30 minutes that the project aims at. Thirty model_inl runs, each characterising its own corner and draw, take 43 to 47 of those core-minutes.
 
 Four records are made outside CI and committed: `make crossings` writes `doc/crossings.md` (each block's shortest bench at four corners that cross process, supply, temperature and passives), `make sweep` writes `doc/dc_sweep.md` (sixteen levels converted at tt), `make imposed` writes `doc/imposed.csv` (the model's INL at tt against an imposed CB/CA error of 0 to 1%, with swapping on and off), and `make layout_png` draws `doc/sc_stage_layout.png`. The datasheet is `doc/datasheet.md`.
 
