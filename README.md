@@ -25,7 +25,7 @@ One switched-capacitor stage resolves 1.5 bits per clock-phase group, and the co
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone, which runs `signoff run` on `signoff/lodecyc.toml` and `signoff/sc_stage.toml`. The stage and the bias are simulated from their extracted layouts in every bench that holds them. The ladder, the comparators and the phase generator are simulated from their schematics, and the controller is cosimulated from its RTL, except in the supply bench, which runs it as kit standard cells. The rows marked "model" come from the real-number model (`model/lodecyc_model.sv`), which takes its parameters from block simulations of the same corner and mismatch draw in each run, and the controller rows from the RTL in Icarus and from its OpenROAD flow. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every run writes the full tables to `build/signoff/lodecyc/spec/table.md` and `build/signoff/sc_stage/spec/table.md`, and `signoff/pending` lists what is not met or not built.
+The figures below come from the run of `.ci/run` on a clean clone of commit 979bd35, whose lodecyc figures equal those of the run of 4a9efe8 that the datasheet quotes. `.ci/run` runs `signoff run` on `signoff/lodecyc.toml` and `signoff/sc_stage.toml`. The stage and the bias are simulated from their extracted layouts in every bench that holds them. The ladder, the comparators and the phase generator are simulated from their schematics, and the controller is cosimulated from its RTL, except in the supply bench, which runs it as kit standard cells. The rows marked "model" come from the real-number model (`model/lodecyc_model.sv`), which takes its parameters from block simulations of the same corner and mismatch draw in each run, and the controller rows from the RTL in Icarus and from its OpenROAD flow. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Every run writes the full tables to `build/signoff/lodecyc/spec/table.md` and `build/signoff/sc_stage/spec/table.md`, and `signoff/pending` lists what is not met or not built.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench | View |
 |---|---|---|---|---|---|---|

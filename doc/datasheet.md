@@ -49,7 +49,7 @@ The converter is signed off at three corners: tt (1.8 V, 27 °C), ss_cold (1.62 
 
 ## Electrical characteristics
 
-The figures come from the clean-clone run of `.ci/run` named in the README (commit 4a9efe8), which runs `signoff run signoff/lodecyc.toml` at tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C) and ff_hot (1.98 V, 70 °C). Minimum and maximum are taken over those corners and, where the row says so, over fixed-seed mismatch draws. The View column says whether a figure comes from transistors with the extracted stage and bias ("extracted stage", the ladder, comparators and phase generator on their schematics), from the extracted stage alone ("extracted") or from the real-number model ("model"), whose parameters come from block simulations of the same corner and draw.
+The figures come from the clean-clone run of `.ci/run` on commit 4a9efe8, which runs `signoff run signoff/lodecyc.toml` at tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C) and ff_hot (1.98 V, 70 °C). Minimum and maximum are taken over those corners and, where the row says so, over fixed-seed mismatch draws. The View column says whether a figure comes from transistors with the extracted stage and bias ("extracted stage", the ladder, comparators and phase generator on their schematics), from the extracted stage alone ("extracted") or from the real-number model ("model"), whose parameters come from block simulations of the same corner and draw.
 
 | Parameter | Min | Typ | Max | Unit | Bench | View |
 |---|---|---|---|---|---|---|
