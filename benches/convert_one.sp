@@ -18,12 +18,16 @@ RCLK clk_src clk 200
 VRST rst_src 0 pwl(0 0 50u 0 50.002u {vdd})
 RRST rst_src rst_n 200
 
+* POWER-DOWN
+VPD pd_src 0 0
+RPD pd_src pd 200
+
 * INPUT
 VIN in_src 0 {level}
 RIN in_src in 1k
 
 * CONVERTER
-Xadc vdd 0 in refp refn cm clk rst_n c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 drdy lodecyc
+Xadc vdd 0 in refp refn cm clk rst_n pd c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 drdy lodecyc
 
 * OUTPUT LOADS
 CL9 c9 0 10f
@@ -47,7 +51,7 @@ CLD drdy 0 10f
 .tran 0.5u 550u
 
 .control
-save v(vdd) v(clk) v(rst_n) v(drdy) v(xadc.p1)
+save v(vdd) v(clk) v(rst_n) v(pd) v(drdy) v(xadc.p1)
 save v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 run
 .include $ROOT/benches/sequence_check.ctl

@@ -59,11 +59,11 @@ Xup_register p2 cmp_h 0 0 vdd vdd up sky130_fd_sc_hd__dfxtp_1
 Xdn_register p2 cmp_l 0 0 vdd vdd cmp_l_held dn sky130_fd_sc_hd__dfxbp_1
 
 * ANALOG CORE
-Xbias vdd 0 ibias bias
-Xstage vdd 0 in refp refn cm ibias x x out reset a_top_cm a_top_x b_top_cm b_top_x
+Xbias vdd 0 0 ibias bias
+Xstage vdd 0 in refp refn cm ibias 0 x x out reset a_top_cm a_top_x b_top_cm b_top_x
 + h_top_cm h_top_x a_bot_out a_bot_cm a_bot_refp a_bot_refn b_bot_out b_bot_cm h_bot_in h_bot_out
 + sc_stage
-Xladder refp refn 0 vth_h vth_l ladder
+Xladder vdd refp refn 0 0 vth_h vth_l ladder
 Xcmp_h vdd 0 out vth_h strobe cmp_h comparator
 Xcmp_l vdd 0 out vth_l strobe cmp_l comparator
 Xphases vdd 0 clk ps p1 p2 p3 p4 up dn reset a_top_cm a_top_x b_top_cm b_top_x h_top_cm

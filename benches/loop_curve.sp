@@ -15,7 +15,7 @@ RIN IN_SOURCE VIN 1k
 * BIAS
 * The bias block has its own supply, so that VDD carries the stage alone.
 VBIAS BIAS_SUPPLY 0 {vdd}
-XBIAS BIAS_SUPPLY VSS IBIAS bias
+XBIAS BIAS_SUPPLY VSS VSS IBIAS bias
 
 * DRIVES
 VRESET RESET_SOURCE 0 0
@@ -50,7 +50,7 @@ VH_BOT_OUT H_BOT_OUT_SOURCE 0 0
 RH_BOT_OUT H_BOT_OUT_SOURCE H_BOT_OUT 1k
 
 * STAGE
-XDUT VDD VSS VIN VREFP VREFN VCM IBIAS X XIN OUT RESET A_TOP_CM A_TOP_X B_TOP_CM B_TOP_X
+XDUT VDD VSS VIN VREFP VREFN VCM IBIAS VSS X XIN OUT RESET A_TOP_CM A_TOP_X B_TOP_CM B_TOP_X
 + H_TOP_CM H_TOP_X A_BOT_OUT A_BOT_CM A_BOT_REFP A_BOT_REFN B_BOT_OUT B_BOT_CM H_BOT_IN H_BOT_OUT sc_stage
 
 * two comparator input pairs and their wiring, estimated

@@ -43,8 +43,8 @@ Xp4_register p4_mid 0 0 vdd_stimulus vdd_stimulus p4 sky130_fd_sc_hd__buf_2
 Xupdn_register updn_source 0 0 vdd_stimulus vdd_stimulus updn sky130_fd_sc_hd__buf_2
 
 * ANALOG CORE
-Xbias vdd 0 ibias bias
-Xstage vdd 0 in refp refn cm ibias x x out reset a_top_cm a_top_x b_top_cm b_top_x
+Xbias vdd 0 0 ibias bias
+Xstage vdd 0 in refp refn cm ibias 0 x x out reset a_top_cm a_top_x b_top_cm b_top_x
 + h_top_cm h_top_x a_bot_out a_bot_cm a_bot_refp a_bot_refn b_bot_out b_bot_cm h_bot_in h_bot_out
 + sc_stage
 Xphases vdd 0 clk p_s p1 p2 p3 p4 updn updn reset a_top_cm a_top_x b_top_cm b_top_x h_top_cm
@@ -53,7 +53,7 @@ Xphases vdd 0 clk p_s p1 p2 p3 p4 updn updn reset a_top_cm a_top_x b_top_cm b_to
 
 * NEXT STAGE
 * The ladder and both comparators load OUT and kick it at each strobe, as in the converter.
-Xladder refp refn 0 vth_h vth_l ladder
+Xladder vdd refp refn 0 0 vth_h vth_l ladder
 Xcmp_h vdd 0 out vth_h strobe cmp_h comparator
 Xcmp_l vdd 0 out vth_l strobe cmp_l comparator
 Ccmp_h cmp_h 0 5f $ estimate, controller input and route

@@ -8,7 +8,7 @@ Bias start-up from a supply ramp
 VDD VDD 0 PWL(0 0 {tramp} {vdd})
 VSS VSS 0 0
 
-XBIAS VDD VSS IBIAS bias
+XBIAS VDD VSS VSS IBIAS bias
 
 * OTA INPUT MIRROR
 VMEAS IBIAS LOAD 0

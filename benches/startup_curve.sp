@@ -7,7 +7,7 @@ Bias reference current against time from a 10 us supply ramp
 VDD VDD 0 PWL(0 0 {tramp} {vdd})
 VSS VSS 0 0
 
-XBIAS VDD VSS IBIAS bias
+XBIAS VDD VSS VSS IBIAS bias
 
 * OTA INPUT MIRROR
 VMEAS IBIAS LOAD 0

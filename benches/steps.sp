@@ -18,6 +18,10 @@ RCLK clk_src clk 200
 VRST rst_src 0 pwl(0 0 50u 0 50.002u {vdd})
 RRST rst_src rst_n 200
 
+* POWER-DOWN
+VPD pd_src 0 0
+RPD pd_src pd 200
+
 * INPUT
 * VCM + Vref/4 and VCM - Vref/4, each 2 LSB (1.5625 mV) below and above. Each level is held
 * through the track cycles of its own conversion only.
@@ -26,7 +30,7 @@ VIN in_src 0 pwl(0 0.9984375 300u 0.9984375 300.1u 1.0015625 800u 1.0015625 800.
 RIN in_src in 1k
 
 * CONVERTER
-Xadc vdd 0 in refp refn cm clk rst_n c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 drdy lodecyc
+Xadc vdd 0 in refp refn cm clk rst_n pd c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 drdy lodecyc
 
 * OUTPUT LOADS
 CL9 c9 0 10f
@@ -51,7 +55,7 @@ CLD drdy 0 10f
 .tran 0.5u 2050u
 
 .control
-save v(vdd) v(clk) v(rst_n) v(drdy) v(xadc.p1)
+save v(vdd) v(clk) v(rst_n) v(pd) v(drdy) v(xadc.p1)
 save v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(xadc.out)
 run
 .include $ROOT/benches/sequence_check.ctl

@@ -17,13 +17,17 @@ RCLK clk_src clk 200
 VRST rst_src 0 pwl(0 0 50u 0 50.002u {vdd})
 RRST rst_src rst_n 200
 
+* POWER-DOWN
+VPD pd_src 0 0
+RPD pd_src pd 200
+
 * INPUT
 * At VCM every decision is 0, so the replica below sees the same decisions as the converter.
 VIN in_src 0 {vcm}
 RIN in_src in 1k
 
 * CONVERTER
-Xadc vdd 0 in refp refn cm clk rst_n c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 drdy lodecyc
+Xadc vdd 0 in refp refn cm clk rst_n pd c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 drdy lodecyc
 CL9 c9 0 10f
 CL8 c8 0 10f
 CL7 c7 0 10f
@@ -41,7 +45,7 @@ CLD drdy 0 10f
 VDDR vddr 0 {vdd}
 VCMPH rcmph 0 0
 VCMPL rcmpl 0 {vdd}
-Xreplica vddr 0 clk rst_n rcmph rcmpl rps rp1 rp2 rp3 rp4 rup rdn
+Xreplica vddr 0 clk rst_n pd rcmph rcmpl rps rp1 rp2 rp3 rp4 rup rdn rpda
 + r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 rdrdy ctrl
 CRPS rps 0 15f $ estimate, phase generator input and wire
 CRP1 rp1 0 15f
@@ -50,6 +54,7 @@ CRP3 rp3 0 15f
 CRP4 rp4 0 15f
 CRUP rup 0 15f
 CRDN rdn 0 15f
+CRPDA rpda 0 15f $ estimate, PD_A to the bias, stage and ladder
 CR9 r9 0 10f
 CR8 r8 0 10f
 CR7 r7 0 10f
@@ -76,7 +81,7 @@ CRD rdrdy 0 10f
 
 .control
 save i(VDD) i(VDDR) v(c9)
-save v(vdd) v(clk) v(rst_n) v(drdy) v(xadc.p1)
+save v(vdd) v(clk) v(rst_n) v(pd) v(drdy) v(xadc.p1)
 run
 .include $ROOT/benches/sequence_check.ctl
 meas tran idd_total avg i(VDD) from=55u to=555u

@@ -4,7 +4,7 @@ sc_stage switch resistance against node voltage through the stage ports
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 VBIAS BIAS_SUPPLY 0 {vdd}
-XBIAS BIAS_SUPPLY VSS IBIAS bias
+XBIAS BIAS_SUPPLY VSS VSS IBIAS bias
 
 * XIN at VDD turns the output PMOS off, so OUT carries only the constant 0.9 uA sink
 VXIN XIN_SOURCE 0 {vdd}
@@ -57,7 +57,7 @@ VH_BOT_OUT H_BOT_OUT_SOURCE 0 0
 RH_BOT_OUT H_BOT_OUT_SOURCE H_BOT_OUT 1k
 
 * STAGE
-XDUT VDD VSS VIN VREFP VREFN VCM IBIAS X XIN OUT RESET A_TOP_CM A_TOP_X B_TOP_CM B_TOP_X
+XDUT VDD VSS VIN VREFP VREFN VCM IBIAS VSS X XIN OUT RESET A_TOP_CM A_TOP_X B_TOP_CM B_TOP_X
 + H_TOP_CM H_TOP_X A_BOT_OUT A_BOT_CM A_BOT_REFP A_BOT_REFN B_BOT_OUT B_BOT_CM H_BOT_IN H_BOT_OUT sc_stage
 
 .control

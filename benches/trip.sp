@@ -21,7 +21,7 @@ XDRIVE STROBE_SOURCE VSS VSS VDRIVE VDRIVE STROBE sky130_fd_sc_hd__buf_2
 CSTROBE STROBE VSS 20f $ estimate of the route
 
 * DEVICES UNDER TEST
-XLADDER VREFP VREFN VSS VTH_H VTH_L ladder
+XLADDER VDD VREFP VREFN VSS VSS VTH_H VTH_L ladder
 XHIGH VDD VSS OUT VTH_H STROBE QH comparator
 XLOW VDD VSS OUT VTH_L STROBE QL comparator
 CQH QH VSS 5f $ estimate of the controller input and route

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS IBIAS
+.subckt bias VDD VSS PD_A IBIAS
 
 * PMOS MIRROR
 XM3 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ moderate inversion, L=4 for output resistance
@@ -40,6 +40,17 @@ XM5 IBIAS VP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 XMSENSE START VN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a tenth of XM1 is enough to pull START low
 XMLEAK START VDD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off, its leakage holds START high while stuck
 XCSTART START VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF lifts START with the supply
-XMSTART VP START VN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once VN is up and START is low
+XMSTART VP START START_SOURCE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once VN is up and START is low
+XMSTARTEN START_SOURCE PD_B VN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, opens the start path between the clamps of VP and VN
+
+* POWER-DOWN
+* In power-down VP sits at VDD, VN and IBIAS at VSS, and START is armed at VDD, so the wake
+* goes through the same start-up as a supply ramp.
+XMPDINVN PD_B PD_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 for leakage
+XMPDINVP PD_B PD_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 for leakage
+XMCLAMPVN VN PD_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off leakage far below XM1 at 50 nA
+XMCLAMPVP VP PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
+XMCLAMPIB IBIAS PD_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stops tail and sink at once instead of by the mirror's discharge
+XMARM START PD_B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMLEAK, XMSENSE overcomes its leakage when running
 
 .ends bias

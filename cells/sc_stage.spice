@@ -19,7 +19,7 @@ XFAR MIDDLE OUT ON VDD VSS sc_stage_switch
 .ends sc_stage_reset
 
 * SWITCHED-CAPACITOR STAGE
-.subckt sc_stage VDD VSS VIN VREFP VREFN VCM IBIAS X XIN OUT RESET A_TOP_CM A_TOP_X B_TOP_CM B_TOP_X
+.subckt sc_stage VDD VSS VIN VREFP VREFN VCM IBIAS PD_A X XIN OUT RESET A_TOP_CM A_TOP_X B_TOP_CM B_TOP_X
 + H_TOP_CM H_TOP_X A_BOT_OUT A_BOT_CM A_BOT_REFP A_BOT_REFN B_BOT_OUT B_BOT_CM H_BOT_IN H_BOT_OUT
 
 * BIAS MIRROR
@@ -74,6 +74,13 @@ XM6A OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58
 XM6B OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM6C OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM6D OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* POWER-DOWN
+* IBIAS is clamped in the bias, which stops tail and sink. STAGE1 at VDD turns the second
+* stage off, so OUT is left to the sink's leakage.
+XMPDINVN PD_B PD_A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 for leakage
+XMPDINVP PD_B PD_A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L=0.5 for leakage
+XMSTAGE1PD STAGE1 PD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, 1 fF on STAGE1 beside the pair's and XM6's
 
 * COMPENSATION
 XRZ STAGE1 ZERO VSS sky130_fd_pr__res_high_po w=0.35 l=64 $ about 60 kOhm, above 1/gm6 so the zero is in the left half plane

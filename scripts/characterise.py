@@ -193,10 +193,10 @@ def fixture(stage_drives, out="OUT", x="X", comparator_input="OUT", strobe="0",
         phase_drives = [f"PHASE_{name.upper()}" for name in DRIVES]
     return "\n".join([
         "* FIXTURE",
-        "Xbias VDD 0 IBIAS bias",
-        f"Xstage VDD 0 VIN VREFP VREFN VCM IBIAS {x} {x} {out} " + " ".join(stage_drives)
+        "Xbias VDD 0 0 IBIAS bias",
+        f"Xstage VDD 0 VIN VREFP VREFN VCM IBIAS 0 {x} {x} {out} " + " ".join(stage_drives)
         + " sc_stage",
-        "Xladder VREFP VREFN 0 VTH_H VTH_L ladder",
+        "Xladder VDD VREFP VREFN 0 0 VTH_H VTH_L ladder",
         f"Xcmp_h VDD 0 {comparator_input} VTH_H {strobe} CMP_H comparator",
         f"Xcmp_l VDD 0 {comparator_input} VTH_L {strobe} CMP_L comparator",
         "Xphases VDD 0 " + " ".join(phase_inputs) + " " + " ".join(phase_drives)

@@ -17,11 +17,15 @@ RCLK clk_src clk 200
 VRST rst_src 0 pwl(0 0 50u 0 50.002u {vdd})
 RRST rst_src rst_n 200
 
+* POWER-DOWN
+VPD pd_src 0 0
+RPD pd_src pd 200
+
 * INPUT
 VIN in_src 0 0.97
 RIN in_src in 1k
 
-Xadc vdd 0 in refp refn cm clk rst_n c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 drdy lodecyc
+Xadc vdd 0 in refp refn cm clk rst_n pd c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 drdy lodecyc
 CLD drdy 0 10f
 
 * TIME STEP
@@ -32,7 +36,7 @@ CLD drdy 0 10f
 .tran 0.2u 560u
 
 .control
-save v(vdd) v(clk) v(rst_n) v(drdy) v(xadc.p1)
+save v(vdd) v(clk) v(rst_n) v(pd) v(drdy) v(xadc.p1)
 run
 .include $ROOT/benches/sequence_check.ctl
 .endc
