@@ -56,8 +56,8 @@ CYCLE = 10e-6
 TRACK_CYCLES = 2
 READ_LEAD = 0.1e-6
 
-TRIP_BRACKET = 0.15  # either side of the ideal threshold, V
-TRIP_HALVINGS = 10
+TRIP_BRACKET = 0.3  # either side of the ideal threshold, V, so a tap one or two units off is still measured
+TRIP_HALVINGS = 11
 
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
 PREFIX = "characterise_"  # decks, logs and data share the run folder with the model benches
