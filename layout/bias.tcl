@@ -114,12 +114,13 @@ set segments 20
 set segment_pitch 0.83
 set res_ring {1.5 0.5 78.5 19.5}
 set y_n 24.0                     ;# center of the matched NMOS row
-set n_ring {1.5 19.5 48.0 26.4}
+set n_ring {1.5 19.5 52.6 26.4}
 set y_p 30.0
-set p_ring {9.5 28.0 42.5 32.2}
+set p_ring {9.5 28.0 52.6 32.2}
 set unit_x0 6.0
 set unit_pitch 3.4
 set x_start 37.0
+set x_enable 35.35
 set x_sense 41.5
 set x_hold 45.5
 set x_m3 14.2
@@ -130,6 +131,14 @@ set x_chold 71.0
 set y_chold 26.5
 set x_cstart 58.0
 set y_cstart 25.5
+set x_clamp_ib 47.2              ;# power-down devices right of both rows
+set x_clamp_vn 48.8
+set x_arm 42.4
+set x_clamp_vp 44.6
+set x_pd_inverter 50.6
+set y_pd 22.9
+set y_pd_b 21.0                  ;# PD_B on metal2 under the NMOS row
+set y_ibias 27.55                ;# IBIAS on metal2 between the rows
 
 # net lines of the two rows
 set y_vp [expr {$y_n + 0.6}]
@@ -183,12 +192,19 @@ for {set k 0} {$k < 9} {incr k} {
 }
 set x_unit_left [expr {$unit_x0 - 0.98}]
 
-# XMSTART: its source on the gate line (VN), drain on the VP line, gate to START below
+# XMSTART: source to XMSTARTEN on its left, drain on the VP line, gate to START below
 place [device {sky130_fd_pr__nfet_01v8 w 0.42 l 1 topc 0}] XMSTART $x_start [expr {$y_vp - $n_shift}]
-column [expr {$x_start - 0.645}] [expr {$y_vp + 0.1}] [expr {$y_n + 1.39}]
 via via1 [expr {$x_start + 0.645}] $y_vp
 set x_vp_right [expr {$x_start + 0.645}]
 via via1 $x_start $y_n
+
+# XMSTARTEN: source up to the gate line (VN), drain to XMSTART, gate to PD_B below
+place [device {sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 topc 0}] XMSTARTEN $x_enable [expr {$y_vp - $n_shift}]
+column [expr {$x_enable - 0.22}] [expr {$y_vp + 0.1}] [expr {$y_n + 1.39}]
+rect m1 [expr {$x_enable + 0.105}] [expr {$y_vp - 0.1}] [expr {$x_start - 0.53}] [expr {$y_vp + 0.1}]
+set y_enable_gate [expr {$y_vp - 0.85}]
+rect m1 [expr {$x_enable - 0.145}] $y_enable_gate [expr {$x_enable + 0.145}] [expr {$y_vp - 0.4}]
+via via1 $x_enable $y_enable_gate
 
 # XMSENSE: gate contact on the gate line, drain to START, source down to the ring
 set y_sense [expr {$y_n + 0.79}]
@@ -205,7 +221,7 @@ rect m1 [expr {$x_hold - 0.335}] [lindex $n_ring 1] [expr {$x_hold + 0.145}] [ex
 column [expr {$x_hold - 0.22}] [expr {$y_hold - 2.2}] [expr {$y_hold - 1.9}]
 
 # row nets
-rect m1 $x_unit_left [expr {$y_vn - 0.115}] [expr {$x_hold + 0.335}] [expr {$y_vn + 0.115}]
+rect m1 $x_unit_left [expr {$y_vn - 0.115}] [expr {$x_clamp_vn + 0.585}] [expr {$y_vn + 0.115}]
 rect m2 [expr {$vr_left - 0.19}] [expr {$y_vr - 0.19}] [expr {$vr_right + 0.19}] [expr {$y_vr + 0.19}]
 rect m2 [expr {$vp_left - 0.19}] [expr {$y_vp - 0.19}] [expr {$x_vp_right + 0.19}] [expr {$y_vp + 0.19}]
 ring substrate {*}$n_ring
@@ -272,13 +288,76 @@ rect m4 [expr {$x_m4 - 0.25}] $y_gate_p [expr {$x_m4 + 0.25}] [expr {$y_vp_m4 + 
 rect m4 [expr {$x_m4 - 0.25}] [expr {$y_vp_m4 - 0.4}] [expr {$x_vp_down + 0.5}] [expr {$y_vp_m4 + 0.4}]
 rect m4 [expr {$x_vp_down - 0.5}] [expr {$y_chold + 4.5}] [expr {$x_vp_down + 0.5}] [expr {$y_vp_m4 + 0.4}]
 
+# POWER-DOWN
+# NMOS clamps and the inverter's NMOS at the right end of the NMOS row, gates on PD_A
+# above them, sources down to the ring and drains up on metal2.
+set clamp_n [device {sky130_fd_pr__nfet_01v8 w 0.42 l 0.5 botc 0}]
+foreach {name x} [list XMCLAMPIB $x_clamp_ib XMCLAMPVN $x_clamp_vn XMPDINVN $x_pd_inverter] {
+    place $clamp_n $name $x [expr {$y_pd + $n_shift}]
+}
+set x_pd_a [expr {$x_pd_inverter + 1.0}]
+set x_pd_b [expr {$x_pd_inverter - 0.395}]
+set y_pd_gate [expr {$y_pd + 0.485}]
+rect m1 [expr {$x_clamp_ib - 0.25}] [expr {$y_pd_gate - 0.115}] [expr {$x_pd_a + 0.19}] [expr {$y_pd_gate + 0.115}]
+foreach x [list [expr {$x_clamp_ib + 0.395}] [expr {$x_clamp_vn - 0.395}] [expr {$x_pd_inverter + 0.395}]] {
+    column $x [lindex $n_ring 1] [expr {$y_pd - 0.1}]
+}
+
+# XMCLAMPIB drain: IBIAS between the rows, over from the XM5 drain
+set x_ibias [expr {$x_m5 + 2.145}]
+set x_ibias_clamp [expr {$x_clamp_ib - 0.395}]
+via via1 $x_ibias_clamp $y_pd
+rect m2 [expr {$x_ibias_clamp - 0.19}] $y_pd [expr {$x_ibias_clamp + 0.19}] [expr {$y_ibias + 0.19}]
+rect m2 [expr {$x_ibias - 0.19}] [expr {$y_ibias - 0.19}] [expr {$x_ibias_clamp + 0.19}] [expr {$y_ibias + 0.19}]
+
+# XMCLAMPVN drain: up to the gate line (VN)
+set x_vn_clamp [expr {$x_clamp_vn + 0.395}]
+via via1 $x_vn_clamp $y_pd
+rect m2 [expr {$x_vn_clamp - 0.19}] $y_pd [expr {$x_vn_clamp + 0.19}] $y_vn
+via via1 $x_vn_clamp $y_vn
+
+# PMOS clamps and the inverter's PMOS at the right end of the well
+place [device {sky130_fd_pr__pfet_01v8_hvt w 0.42 l 1 botc 0}] XMARM $x_arm [expr {$y_p + $p_shift}]
+set clamp_p [device {sky130_fd_pr__pfet_01v8 w 0.42 l 0.5 botc 0}]
+place $clamp_p XMCLAMPVP $x_clamp_vp [expr {$y_p + $p_shift}]
+place [device {sky130_fd_pr__pfet_01v8 w 0.42 l 0.5 topc 0}] XMPDINVP $x_pd_inverter [expr {$y_p - $p_shift}]
+column [expr {$x_arm + 0.645}] [lindex $p_ring 1] [expr {$y_p - 0.1}]
+column [expr {$x_clamp_vp - 0.395}] [lindex $p_ring 1] [expr {$y_p - 0.1}]
+column [expr {$x_pd_inverter + 0.395}] [expr {$y_p + 0.1}] [lindex $p_ring 3]
+
+# XMARM drain to START at the XMLEAK drain
+rect m1 [expr {$x_leak + 0.645}] [expr {$y_p - 0.1}] [expr {$x_arm - 0.645}] [expr {$y_p + 0.1}]
+
+# XMCLAMPVP drain up to VP on metal4
+set x_vp_clamp [expr {$x_clamp_vp + 0.395}]
+via via1 $x_vp_clamp $y_p
+rect m2 [expr {$x_vp_clamp - 0.19}] $y_p [expr {$x_vp_clamp + 0.19}] $y_vp_m4
+stack m2 m4 $x_vp_clamp $y_vp_m4
+
+# PD_B: gates of XMARM and XMCLAMPVP, inverter drains, and XMSTARTEN under the NMOS row
+set y_pd_b_gate [expr {$y_p + 0.53}]
+rect m1 [expr {$x_arm - 0.5}] [expr {$y_pd_b_gate - 0.115}] [expr {$x_pd_b + 0.115}] [expr {$y_pd_b_gate + 0.115}]
+column $x_pd_b $y_p $y_pd_b_gate
+via via1 $x_pd_b $y_p
+via via1 $x_pd_b $y_pd
+rect m2 [expr {$x_pd_b - 0.19}] [expr {$y_pd_b - 0.19}] [expr {$x_pd_b + 0.19}] $y_p
+rect m2 [expr {$x_enable - 0.19}] [expr {$y_pd_b - 0.19}] [expr {$x_pd_b + 0.19}] [expr {$y_pd_b + 0.19}]
+rect m2 [expr {$x_enable - 0.19}] [expr {$y_pd_b - 0.19}] [expr {$x_enable + 0.19}] $y_enable_gate
+
+# PD_A: inverter gates
+set y_pd_a_gate [expr {$y_p - 0.53}]
+rect m1 $x_pd_inverter [expr {$y_pd_a_gate - 0.115}] [expr {$x_pd_a + 0.19}] [expr {$y_pd_a_gate + 0.115}]
+via via1 $x_pd_a $y_pd_gate
+via via1 $x_pd_a $y_pd_a_gate
+rect m2 [expr {$x_pd_a - 0.19}] $y_pd_gate [expr {$x_pd_a + 0.19}] $cell_top
+
 # SUPPLIES AND PINS
 # VDD from the well ring to both bottom plates on metal3
 set x_vdd_tie [lindex $p_ring 2]
 stack m1 m3 $x_vdd_tie $y_p
 rect m3 [expr {$x_vdd_tie - 0.25}] [expr {$y_p - 0.25}] [expr {$x_chold - 5.0}] [expr {$y_p + 0.25}]
-rect m3 44.0 $y_p 45.0 $cell_top
-label_net VDD m3 44.0 [expr {$cell_top - 0.6}] 45.0 $cell_top
+rect m3 [expr {$x_vdd_tie - 0.5}] $y_p [expr {$x_vdd_tie + 0.5}] $cell_top
+label_net VDD m3 [expr {$x_vdd_tie - 0.5}] [expr {$cell_top - 0.6}] [expr {$x_vdd_tie + 0.5}] $cell_top
 
 # VSS from the left side of the NMOS ring
 set y_vss 22.5
@@ -287,13 +366,16 @@ rect m2 0 [expr {$y_vss - 0.25}] [lindex $n_ring 0] [expr {$y_vss + 0.25}]
 label_net VSS m2 0 [expr {$y_vss - 0.25}] 0.6 [expr {$y_vss + 0.25}]
 
 # IBIAS from the XM5 drain to the top edge
-set x_ibias [expr {$x_m5 + 2.145}]
-rect m2 [expr {$x_ibias - 0.19}] $y_p [expr {$x_ibias + 0.19}] $cell_top
+rect m2 [expr {$x_ibias - 0.19}] [expr {$y_ibias - 0.19}] [expr {$x_ibias + 0.19}] $cell_top
 label_net IBIAS m2 [expr {$x_ibias - 0.19}] [expr {$cell_top - 0.6}] [expr {$x_ibias + 0.19}] $cell_top
+
+# PD_A from the inverter to the top edge
+label_net PD_A m2 [expr {$x_pd_a - 0.19}] [expr {$cell_top - 0.6}] [expr {$x_pd_a + 0.19}] $cell_top
 
 # inner nets
 label_net VN m1 8.0 [expr {$y_vn - 0.115}] 8.5 [expr {$y_vn + 0.115}]
 label_net VP m2 [expr {$x_m4 - 0.19}] 27.0 [expr {$x_m4 + 0.19}] 27.5
+label_net PD_B m2 [expr {$x_pd_b - 0.19}] 27.0 [expr {$x_pd_b + 0.19}] 27.5
 label_net START m3 [expr {$x_start_up - 0.25}] 25.5 [expr {$x_start_up + 0.25}] 26.0
 
 select top cell

@@ -653,6 +653,8 @@ set x_cc 72.0
 set x_rz 48.0
 set source_x0 30.0
 set source_pitch 3.2
+set x_pd_inverter [expr {$x_m6 + 8.0}]
+set pd_ring [list [expr {$x_m6 + 5.6}] [expr {$y_pair - 2.0}] [expr {$x_m6 + 11.0}] [expr {$y_pair + 4.8}]]
 
 # Contact columns of the ABBA rows: device, side, net
 set pair_contacts {1 -1 TAIL 1 1 MIRROR 2 -1 TAIL 2 1 STAGE1 3 -1 STAGE1 3 1 TAIL 4 -1 MIRROR 4 1 TAIL}
@@ -673,7 +675,7 @@ proc tie_ring_metal {x1 y1 x2 y2} {
 }
 
 proc ota {} {
-    global y_pair y_mirror y_rz out_row_bus tail_bus y_sources cell_height pair_x0 pair_pitch
+    global y_pair y_mirror y_rz out_row_bus tail_bus y_sources cell_height pair_x0 pair_pitch pd_ring
     global x_m6 x_cc x_rz source_x0 source_pitch pair_contacts mirror_contacts
     global vdd_trunk vss_trunk x_column vcm_column cx cy unit_half_x unit_half_y out_down cell_width
 
@@ -734,8 +736,9 @@ proc ota {} {
     rect m1 [lindex $pair_ring 0] [expr {$y_pair - 0.2}] [expr {$x(0) - 2.03}] [expr {$y_pair + 0.2}]
     rect m1 [expr {$x(5) + 2.03}] [expr {$y_pair - 0.2}] [lindex $pair_ring 2] [expr {$y_pair + 0.2}]
 
-    # mirror load, ABBA with a dummy at each end, and the second stage in one well ring
-    set well_ring [list [lindex $pair_ring 0] [expr {$y_mirror - 4.1}] [expr {$x_m6 + 6.5}] [expr {$y_mirror + 4.1}]]
+    # mirror load, ABBA with a dummy at each end, the second stage and the power-down
+    # PMOS in one well ring
+    set well_ring [list [lindex $pair_ring 0] [expr {$y_mirror - 4.1}] [lindex $pd_ring 2] [expr {$y_mirror + 4.1}]]
     set m6 [device {sky130_fd_pr__pfet_01v8 w 5 l 2 nf 4}]
     place $m6 XM6 $x_m6 $y_mirror
     box values [lindex $well_ring 0]um [lindex $well_ring 1]um [lindex $well_ring 2]um [lindex $well_ring 3]um
@@ -886,6 +889,60 @@ proc ota {} {
     rect m3 [expr {$pair_tie - 0.5}] [expr {$cy(3) + $unit_half_y - 0.5}] [expr {$pair_tie + 0.5}] [lindex $pair_ring 1]
 }
 
+# POWER-DOWN
+# The inverter stands right of the OTA, its NMOS in a tap ring tied to the pair ring and
+# its PMOS in the well of the second stage. XMSTAGE1PD sits at the end of the gate line of
+# XM6, so STAGE1 gains only its drain and PD_B stays on the far side of that device.
+proc power_down {} {
+    global y_pair y_mirror pd_ring x_pd_inverter cell_height pair_x0 pair_pitch
+    set x $x_pd_inverter
+    set y_n [expr {$y_pair + 2.8}]
+    set y_p [expr {$y_mirror - 1.5}]
+    set y_stage1 [expr {$y_mirror + 2.8}]
+    set x_stage1 [expr {$x - 2.4}]
+    set top [expr {$y_mirror + 4.1}]
+
+    box values [lindex $pd_ring 0]um [lindex $pd_ring 1]um [lindex $pd_ring 2]um [lindex $pd_ring 3]um
+    sky130::subconn_guard_draw
+    tie_ring_metal {*}$pd_ring
+    set x_pair_ring [expr {$pair_x0 + 5 * $pair_pitch + 3.7}]
+    rect m1 $x_pair_ring [expr {[lindex $pd_ring 3] - 0.115}] [lindex $pd_ring 0] [expr {[lindex $pd_ring 3] + 0.115}]
+
+    # inverter, sources to the rings
+    place [device {sky130_fd_pr__nfet_01v8 w 0.42 l 0.5 botc 0}] XMPDINVN $x [expr {$y_n + 0.155}]
+    place [device {sky130_fd_pr__pfet_01v8 w 0.42 l 0.5 topc 0}] XMPDINVP $x [expr {$y_p - 0.18}]
+    set x_drain [expr {$x - 0.395}]
+    set x_source [expr {$x + 0.395}]
+    rect m1 [expr {$x_source - 0.115}] [lindex $pd_ring 1] [expr {$x_source + 0.115}] [expr {$y_n - 0.1}]
+    rect m1 [expr {$x_source - 0.115}] [expr {$y_p + 0.1}] [expr {$x_source + 0.115}] $top
+
+    # XMSTAGE1PD: drain on the gate line of XM6, source to the ring above
+    place [device {sky130_fd_pr__pfet_01v8 w 0.42 l 0.5 botc 0}] XMSTAGE1PD $x_stage1 [expr {$y_stage1 + 0.18}]
+    rect m1 [expr {$x_stage1 - 1.3}] [expr {$y_mirror + 2.705}] [expr {$x_stage1 - 0.28}] [expr {$y_mirror + 2.935}]
+    set x_vdd [expr {$x_stage1 + 1.03}]
+    rect m1 [expr {$x_stage1 + 0.28}] [expr {$y_stage1 - 0.1}] $x_vdd [expr {$y_stage1 + 0.1}]
+    rect m1 [expr {$x_vdd - 0.23}] [expr {$y_stage1 - 0.1}] $x_vdd $top
+
+    # PD_B: inverter drains and the XMSTAGE1PD gate
+    set y_gate [expr {$y_stage1 + 0.58}]
+    via via1 $x_drain $y_n
+    via via1 $x_drain $y_p
+    via via1 $x_stage1 $y_gate
+    rect m2 [expr {$x_drain - 0.19}] $y_n [expr {$x_drain + 0.19}] [expr {$y_gate + 0.19}]
+    rect m2 [expr {$x_stage1 - 0.19}] [expr {$y_gate - 0.19}] [expr {$x_drain + 0.19}] [expr {$y_gate + 0.19}]
+
+    # PD_A: inverter gates, up to the top edge between two sink units
+    set x_pd_a [expr {$x + 1.0}]
+    set y_gate_n [expr {$y_n + 0.485}]
+    set y_gate_p [expr {$y_p - 0.53}]
+    rect m1 $x [expr {$y_gate_n - 0.115}] [expr {$x_pd_a + 0.19}] [expr {$y_gate_n + 0.115}]
+    rect m1 $x [expr {$y_gate_p - 0.115}] [expr {$x_pd_a + 0.19}] [expr {$y_gate_p + 0.115}]
+    via via1 $x_pd_a $y_gate_n
+    via via1 $x_pd_a $y_gate_p
+    rect m2 [expr {$x_pd_a - 0.25}] $y_gate_n [expr {$x_pd_a + 0.25}] $cell_height
+    label_port PD_A m2 [expr {$x_pd_a - 0.25}] [expr {$cell_height - 0.6}] [expr {$x_pd_a + 0.25}] $cell_height
+}
+
 # SUPPLIES, LONG ROUTES AND PINS
 proc global_routing {} {
     global cx cy unit_half_x unit_half_y top_metal_right strip_left vdd_trunk vss_trunk
@@ -953,6 +1010,7 @@ top_plate_routing
 bottom_plate_routing
 switch_row
 ota
+power_down
 global_routing
 
 select top cell

@@ -36,6 +36,7 @@ These notes keep each design failure met while building the converter, with its 
 - **Loop gain 1.8 dB below the schematic at tt.** About 0.35 dB comes from the larger parasitic at X (26.9 fF extracted against the 15 fF estimate, and about 35 fF of shield on each of A_TOP and B_TOP). The rest comes from the drawn fingers (input pair 2 x w=4, mirror 2 x w=2, second stage 4 x w=5), which the models bin apart from single devices of w=8, 4 and 20. The schematic now repeats the fingers as drawn, and gives 83.9 dB against 83.6 dB extracted.
 - **Bias devices placed off their gates.** The kit's transistor generator centres a device on the contacts that it draws, so a device drawn with its upper or lower gate contacts left out sits 0.155 um (NMOS) or 0.18 um (PMOS) off the origin. The first bias layout failed DRC and LVS for it, and the script now places those devices with that offset.
 - **Loop row failed with an undrawn bias.** signoff holds a row of the drawn configuration to its schematic while any cell that its bench holds has no layout, so loop_gain_drawn failed although it read 80.7 dB at worst. The bias is now drawn as well, and both cells are simulated extracted in every bench.
+- **Contacts doubled on a shared tap side.** The first tap ring around the stage's power-down NMOS shared its left side with the pair ring, and the two rings placed their metal1 contacts along that side at different pitches, which broke the mcon spacing in both DRC decks. The ring now stands apart and is tied to the pair ring by a metal1 strap.
 
 ## Converter and controller
 
