@@ -22,6 +22,22 @@ $(BUILD)/ctrl_gates.v: scripts/synth_ctrl.ys $(RTL) $(BUILD)/liberty.lib
 $(BUILD)/ctrl_gates.spice: $(BUILD)/ctrl_gates.v scripts/gates_to_spice.py
 	python3 scripts/gates_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
 
+# The routed controller on kit cells, with the clock tree and hold buffers of one fresh run
+# of the flow and its wire capacitances, for the stand-by bench. The flow takes about two
+# minutes of one core, so this view is built on request only.
+.PHONY: ctrl_routed
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/lodecyc_ctrl/ctrl
+
+ctrl_routed: $(BUILD)/ctrl_routed.spice
+
+$(FLOW_RESULTS)/6_final.v: $(RTL) rtl/flow/config.mk rtl/flow/constraint.sdc \
+  rtl/flow/keep_free_clock.tcl scripts/ctrl_flow.py | $(BUILD)
+	python3 scripts/ctrl_flow.py --flow-only $(BUILD)/flow
+
+$(BUILD)/ctrl_routed.spice: $(FLOW_RESULTS)/6_final.v scripts/gates_to_spice.py
+	python3 scripts/gates_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@ \
+	  --spef $(FLOW_RESULTS)/6_final.spef
+
 $(BUILD) build/benches:
 	mkdir -p $@
 
@@ -111,6 +127,8 @@ test: all
 	python3 tests/test_measure.py
 	python3 tests/test_model.py
 	python3 tests/test_characterise.py
+	python3 tests/test_ctrl_flow.py
+	python3 tests/test_gates_to_spice.py
 	tests/convert_target.sh
 
 # Every configuration in signoff/ runs whole, all at once and beside the tests, and each

@@ -18,6 +18,7 @@ module lodecyc_model #(
   input  real        vcm,
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       pd,
   output logic [9:0] code,
   output logic       drdy
 );
@@ -54,10 +55,12 @@ module lodecyc_model #(
   // CONTROLLER
   logic cmp_h, cmp_l;
   logic p_s, p1, p2, p3, p4, up, dn;
+  logic pd_a;
 
   lodecyc_ctrl ctrl (
     .clk   (clk),
     .rst_n (rst_n),
+    .pd    (pd),
     .cmp_h (cmp_h),
     .cmp_l (cmp_l),
     .p_s   (p_s),
@@ -67,6 +70,7 @@ module lodecyc_model #(
     .p4    (p4),
     .up    (up),
     .dn    (dn),
+    .pd_a  (pd_a),
     .code  (code),
     .drdy  (drdy)
   );
@@ -209,7 +213,9 @@ module lodecyc_model #(
   endfunction
 
   // The controller moves its phase lines on the rising CLK edge. The ending phase hands
-  // its charges on as the edge arrives, and the new phase settles 1 ns later.
+  // its charges on as the edge arrives, and the new phase settles 1 ns later. While PD_A
+  // is high the stage is off in track, with OUT at its low limit, and no phase ends, so
+  // the conversion after the wake starts from track as after reset.
   always @(posedge clk or negedge rst_n) begin
     if (!fitted) begin
       if (runs > 0) begin
@@ -225,11 +231,15 @@ module lodecyc_model #(
       phase = TRACK;
       start_phase();
     end else begin
-      end_phase();
+      if (!pd_a) end_phase();
       #1;
       decision_d = up ? 1 : dn ? -1 : 0;
       phase = phase_now();
-      start_phase();
+      if (pd_a) begin
+        out = clamp_out(vss - vcm);
+        vx  = 0.0;
+      end else
+        start_phase();
     end
   end
 

@@ -40,6 +40,7 @@ module model_run;
     .vcm   (0.9),
     .clk   (clk),
     .rst_n (rst_n),
+    .pd    (1'b0),
     .code  (code),
     .drdy  (drdy)
   );

@@ -1,7 +1,8 @@
-// Conversion sequencer and RSD correction of the Lodecyc cyclic converter.
+// Conversion sequencer, RSD correction and power-down control of the Lodecyc cyclic converter.
 module lodecyc_ctrl (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       pd,      // power-down request, asynchronous
   input  logic       cmp_h,   // OUT above VCM + Vref/4
   input  logic       cmp_l,   // OUT above VCM - Vref/4
   output logic       p_s,
@@ -11,6 +12,7 @@ module lodecyc_ctrl (
   output logic       p4,
   output logic       up,      // D = +1, CA bottom to VREFP in p2
   output logic       dn,      // D = -1, CA bottom to VREFN in p2
+  output logic       pd_a,    // power-down of the analog blocks
   output logic [9:0] code,
   output logic       drdy
 );
@@ -20,6 +22,11 @@ module lodecyc_ctrl (
   localparam int LastCycle  = Cycles - 1;
   localparam int SyncDepth  = 2;
 
+  logic                 clk_free;       // PD synchroniser and clock gate only
+  logic                 clk_gated;      // every other flip-flop
+  logic                 clock_on;
+  logic [SyncDepth-1:0] pd_sync;
+  logic                 pd_next;        // PD_A rises on the next edge
   logic [SyncDepth-1:0] rst_sync;
   logic                 reset_n;        // rst_n, released on CLK
   logic [5:0]           cycle;
@@ -31,8 +38,41 @@ module lodecyc_ctrl (
   logic                 d_minus;        // D = -1
   logic                 decide;
 
+  // CLOCK GATE
+  // The ungated branch has a small buffer of its own, so the tree that the flow builds
+  // behind the gate stands still in power-down. The gate's latch is open while CLK is
+  // low, and a gated edge comes only while PD_A was low before it.
+  assign clock_on = !pd_a;
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__clkbuf_1 free_buffer (.A(clk), .X(clk_free));
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk_free), .GATE(clock_on), .GCLK(clk_gated));
+`else
+  logic gate_open;
+
+  assign clk_free = clk;
+
+  always_latch
+    if (!clk_free) gate_open <= clock_on;
+
+  assign clk_gated = clk_free && gate_open;
+`endif
+
+  // PD SYNCHRONISER
+  // The sequence reads the first stage, so it returns to track on the edge that raises
+  // PD_A. That stage has a whole CLK period to settle.
+  always_ff @(posedge clk_free or negedge rst_n) begin
+    if (!rst_n) pd_sync <= '0;
+    else        pd_sync <= {pd_sync[SyncDepth-2:0], pd};
+  end
+
+  assign pd_a    = pd_sync[SyncDepth-1];
+  assign pd_next = pd_sync[SyncDepth-2];
+
   // RESET SYNCHRONISER
-  always_ff @(posedge clk or negedge rst_n) begin
+  // It sits behind the gate. RST_N low clears the PD synchroniser as well, which opens
+  // the gate, so the release still gets its two edges.
+  always_ff @(posedge clk_gated or negedge rst_n) begin
     if (!rst_n) rst_sync <= '0;
     else        rst_sync <= {rst_sync[SyncDepth-2:0], 1'b1};
   end
@@ -54,9 +94,18 @@ module lodecyc_ctrl (
 
   // The synchroniser takes the first CLK edges after the release of rst_n while the
   // controller is held in track, so the count starts at its depth. DRDY then still
-  // follows the 50th edge from the release, as every converter bench expects.
-  always_ff @(posedge clk or negedge reset_n) begin
+  // follows the 50th edge from the release, as every converter bench expects. Entering
+  // power-down loads the same state, and the gate gives the first edge after the wake two
+  // edges after PD falls, so the first DRDY follows the 50th edge from there too.
+  always_ff @(posedge clk_gated or negedge reset_n) begin
     if (!reset_n) begin
+      cycle <= 6'(SyncDepth);
+      p_s   <= 1'b1;
+      p1    <= 1'b0;
+      p2    <= 1'b0;
+      p3    <= 1'b0;
+      p4    <= 1'b0;
+    end else if (pd_next) begin
       cycle <= 6'(SyncDepth);
       p_s   <= 1'b1;
       p1    <= 1'b0;
@@ -73,7 +122,8 @@ module lodecyc_ctrl (
     end
   end
 
-  always_ff @(posedge clk or negedge reset_n) begin
+  // A conversion cut short by power-down gives no DRDY and leaves CODE as it was.
+  always_ff @(posedge clk_gated or negedge reset_n) begin
     if (!reset_n) begin
       raw  <= '0;
       up   <= 1'b0;
@@ -82,7 +132,7 @@ module lodecyc_ctrl (
       drdy <= 1'b0;
     end else begin
       drdy <= 1'b0;
-      if (p_s) begin
+      if (p_s || pd_next) begin
         raw <= '0;
         up  <= 1'b0;
         dn  <= 1'b0;

@@ -4,9 +4,10 @@ module ctrl_correction_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
+  logic       pd = 1'b0;
   logic       cmp_h = 1'b0;
   logic       cmp_l = 1'b1;
-  logic       p_s, p1, p2, p3, p4, up, dn, drdy;
+  logic       p_s, p1, p2, p3, p4, up, dn, pd_a, drdy;
   logic [9:0] code;
 
   int passed = 0;
@@ -69,10 +70,10 @@ module ctrl_correction_tb;
 
   task automatic check_reset(input string when);
     check($sformatf("outputs known in reset, %s", when),
-          (^{p_s, p1, p2, p3, p4, up, dn, code, drdy}) !== 1'bx);
+          (^{p_s, p1, p2, p3, p4, up, dn, pd_a, code, drdy}) !== 1'bx);
     check($sformatf("reset holds track, %s", when),
           p_s === 1'b1 && p1 === 1'b0 && p2 === 1'b0 && p3 === 1'b0 && p4 === 1'b0 &&
-          up === 1'b0 && dn === 1'b0 && drdy === 1'b0);
+          up === 1'b0 && dn === 1'b0 && pd_a === 1'b0 && drdy === 1'b0);
   endtask
 
   // The release that the first synchroniser stage takes sets the first DRDY on edge 50,
@@ -89,7 +90,7 @@ module ctrl_correction_tb;
                     mode, first_drdy, drdy_expected),
           first_drdy == drdy_expected);
     check($sformatf("release mode %0d: outputs known", mode),
-          (^{p_s, p1, p2, p3, p4, up, dn, code, drdy}) !== 1'bx);
+          (^{p_s, p1, p2, p3, p4, up, dn, pd_a, code, drdy}) !== 1'bx);
   endtask
 
   initial begin
@@ -121,7 +122,7 @@ module ctrl_correction_tb;
       check($sformatf("case %0d DRDY on edge %0d, expected %0d", n, drdy_edge, 50 * (n + 1)),
             drdy_edge == 50 * (n + 1));
       check($sformatf("case %0d outputs known", n),
-            (^{p_s, p1, p2, p3, p4, up, dn, code, drdy}) !== 1'bx);
+            (^{p_s, p1, p2, p3, p4, up, dn, pd_a, code, drdy}) !== 1'bx);
     end
 
     // RELEASE ON A CLOCK EDGE

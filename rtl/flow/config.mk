@@ -23,3 +23,9 @@ export TNS_END_PERCENT   = 100
 
 # One thread, as the bench shares the machine with the simulations of a sign-off run
 export NUM_CORES = 1
+
+# CLOCK TREE
+# The tree is built behind the clock gate alone. The PD synchroniser and the gate stay on the
+# buffer of their own, which runs in power-down.
+export POST_SYNTH_TCL = $(CTRL_FLOW)/keep_free_clock.tcl
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk_gated

@@ -3,7 +3,8 @@ Cosimulated controller alone with reltol at 1e-5, two conversions
 
 * Keeps P1 inside an instance, where the sequence check probes it
 .subckt harness VDD CLK RST_N CMP_H CMP_L DRDY
-Xctrl VDD 0 CLK RST_N CMP_H CMP_L P_S P1 P2 P3 P4 UP DN C9 C8 C7 C6 C5 C4 C3 C2 C1 C0 DRDY ctrl
+Xctrl VDD 0 CLK RST_N 0 CMP_H CMP_L P_S P1 P2 P3 P4 UP DN PD_A C9 C8 C7 C6 C5 C4 C3 C2 C1 C0 DRDY
++ ctrl
 CP_S P_S 0 15f $ estimate, phase generator input and wire
 CP1 P1 0 15f
 CP2 P2 0 15f
