@@ -5,7 +5,7 @@ RTL      := rtl/lodecyc_ctrl.sv
 .PHONY: all ctrl benches layout layout_png convert crossings sweep imposed datasheet_plots test \
   check clean
 
-all: ctrl benches layout
+all: ctrl ctrl_routed benches layout
 
 ctrl: $(BUILD)/ctrl_cosim.vvp $(BUILD)/ctrl_gates.spice
 
@@ -24,7 +24,7 @@ $(BUILD)/ctrl_gates.spice: $(BUILD)/ctrl_gates.v scripts/gates_to_spice.py
 
 # The routed controller on kit cells, with the clock tree and hold buffers of one fresh run
 # of the flow and its wire capacitances, for the stand-by bench. The flow takes about two
-# minutes of one core, so this view is built on request only.
+# minutes of one core, so the one-level conversion does not wait for it.
 .PHONY: ctrl_routed
 FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/lodecyc_ctrl/ctrl
 
@@ -81,7 +81,7 @@ doc/sc_stage_layout.png: build/layout/sc_stage.gds scripts/layout_png.py
 
 # ONE CONVERSION
 # make convert VIN=0.73 converts one level on transistors at tt.
-convert: all
+convert: ctrl benches layout
 	@python3 scripts/convert.py "$(VIN)"
 
 # RECORDS

@@ -12,13 +12,14 @@ RREFN refn_src refn 100
 RCM cm_src cm 100
 
 * CLOCK, RESET AND POWER-DOWN
-* PD rises 50 us after the release of RST_N, in the track of the first conversion, and the
-* clock runs on at 100 kHz.
+* PD rises in bit 1 of the first conversion, after its strobe, and the clock runs on at
+* 100 kHz. A strobe before power-down matters, because an operating point can leave the
+* comparators' SR latches at their metastable point, where each draws about 0.8 uA at ss_cold.
 VCLK clk_src 0 pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
 RCLK clk_src clk 200
 VRST rst_src 0 pwl(0 0 50u 0 50.002u {vdd})
 RRST rst_src rst_n 200
-VPD pd_src 0 pwl(0 0 100.5u 0 100.502u {vdd})
+VPD pd_src 0 pwl(0 0 190.5u 0 190.502u {vdd})
 RPD pd_src pd 200
 
 * INPUT
@@ -40,13 +41,16 @@ CL0 c0 0 10f
 CLD drdy 0 10f
 
 * TIME STEP
-* Gear integration, because under the trapezoidal rule the current of VDD rings from step to
-* step by far more than the nanoamperes measured here.
+* Breakpoints through the strobe and across every CLK rise, as in the supply deck. Gear
+* integration, because under the trapezoidal rule the current of VDD rings from step to step
+* by far more than the nanoamperes measured here.
+.include $ROOT/build/benches/strobe_steps_fine.spice
+.include $ROOT/build/benches/rise_steps.spice
 .options klu method=gear
-.tran 0.5u 320u
+.tran 0.5u 360u
 
 .control
-save i(VDD) i(VREFP) i(VREFN) i(VCM) v(vdd) v(xadc.pd_a) v(xadc.out) v(xadc.p_s)
+save i(VDD) i(VREFP) i(VREFN) i(VCM) v(vdd) v(xadc.pd_a) v(xadc.out) v(xadc.p_s) v(xadc.cmp_h) v(xadc.cmp_l)
 run
 
 * CURRENTS
@@ -64,10 +68,18 @@ let irefp_na = -irefp * 1e9
 let irefn_na = irefn * 1e9
 let pd_a_us = pd_a_rise * 1e6
 let track_held = track gt half
+
+* Comparator outputs between 10 and 90 % of the supply at the end of the window, each a
+* latch left at its metastable point
+meas tran level_h find v(xadc.cmp_h) at=$&window_stop
+meas tran level_l find v(xadc.cmp_l) at=$&window_stop
+let supply = 2 * half
+let latches_unresolved = ((level_h gt 0.1 * supply) * (level_h lt 0.9 * supply)) + ((level_l gt 0.1 * supply) * (level_l lt 0.9 * supply))
 echo "pd_a_us = $&pd_a_us"
 echo "idd_na = $&idd_na"
 echo "irefp_na = $&irefp_na"
 echo "irefn_na = $&irefn_na"
 echo "track_held = $&track_held"
+echo "latches_unresolved = $&latches_unresolved"
 .endc
 .end

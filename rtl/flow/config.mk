@@ -15,6 +15,13 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
+# CELLS
+# The repairs may not use the delay cells with 0.5 um devices. The kit's ss models of those
+# devices fail their own parameter checks, and five dlygate4sd3_1 drew 350 nA
+# at ss_cold in the stand-by bench, far above what the liberty gives.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1 sky130_fd_sc_hd__clkdlybuf4s50_1 \
+  sky130_fd_sc_hd__clkdlybuf4s50_2
+
 # FLOORPLAN AND REPAIR
 export CORE_UTILIZATION  = 30
 export PLACE_DENSITY     = 0.6
