@@ -43,7 +43,8 @@ $(BUILD) build/benches:
 
 # BENCH INPUTS
 benches: build/benches/strobe_steps.spice build/benches/strobe_steps_fine.spice \
-  build/benches/fall_steps.spice build/benches/rise_steps.spice
+  build/benches/fall_steps.spice build/benches/rise_steps.spice \
+  build/benches/fall_short_steps.spice
 
 build/benches/strobe_steps.spice: scripts/strobe_steps.py | build/benches
 	python3 scripts/strobe_steps.py $@
@@ -56,6 +57,9 @@ build/benches/fall_steps.spice: scripts/strobe_steps.py | build/benches
 
 build/benches/rise_steps.spice: scripts/strobe_steps.py | build/benches
 	python3 scripts/strobe_steps.py --every-rise $@
+
+build/benches/fall_short_steps.spice: scripts/strobe_steps.py | build/benches
+	python3 scripts/strobe_steps.py --every-fall-short $@
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

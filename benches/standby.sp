@@ -41,11 +41,12 @@ CL0 c0 0 10f
 CLD drdy 0 10f
 
 * TIME STEP
-* Breakpoints through the strobe and across every CLK rise, as in the supply deck. Gear
+* Breakpoints through the strobe and across every CLK rise and fall. Gear
 * integration, because under the trapezoidal rule the current of VDD rings from step to step
 * by far more than the nanoamperes measured here.
 .include $ROOT/build/benches/strobe_steps_fine.spice
 .include $ROOT/build/benches/rise_steps.spice
+.include $ROOT/build/benches/fall_short_steps.spice
 .options klu method=gear
 .tran 0.5u 360u
 
@@ -67,6 +68,9 @@ let idd_na = -idd * 1e9
 let irefp_na = -irefp * 1e9
 let irefn_na = irefn * 1e9
 let pd_a_us = pd_a_rise * 1e6
+
+* PD_A follows the second CLK rise after PD rises at 190.5 us, which is at 205 us.
+let pd_a_late_ns = (pd_a_rise - 205e-6) * 1e9
 let track_held = track gt half
 
 * Comparator outputs between 10 and 90 % of the supply at the end of the window, each a
@@ -76,6 +80,7 @@ meas tran level_l find v(xadc.cmp_l) at=$&window_stop
 let supply = 2 * half
 let latches_unresolved = ((level_h gt 0.1 * supply) * (level_h lt 0.9 * supply)) + ((level_l gt 0.1 * supply) * (level_l lt 0.9 * supply))
 echo "pd_a_us = $&pd_a_us"
+echo "pd_a_late_ns = $&pd_a_late_ns"
 echo "idd_na = $&idd_na"
 echo "irefp_na = $&irefp_na"
 echo "irefn_na = $&irefn_na"

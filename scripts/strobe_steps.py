@@ -49,19 +49,22 @@ def fall_corners():
     return points, first
 
 
-# CLOCK RISES
+# CLOCK EDGES
 # In the supply bench ngspice now and then leaves a flip-flop of the controller on kit cells
 # at its old state after a CLK rise. Short steps across each rise (5 us, then every 10 us)
 # gave a right count in every run of the bench as it stands, but the cause is not settled.
+# The stand-by bench crosses the CLK falls in one long step each, and at ff_hot the second
+# PD synchroniser stage took its new state on a fall there, so it gets the same short steps
+# across each fall (10 us, then every 10 us).
 RISE_WINDOW_NS = 3
 RISE_SPACING_PS = 100
 
 
-def rise_words():
+def edge_words(first_us):
     count = RISE_WINDOW_NS * 1000 // RISE_SPACING_PS
     words = [f"{step * RISE_SPACING_PS * 1e-3:.2f}n {'1m' if step % 2 else '0'}"
              for step in range(count + 1)]
-    return words + ["10000n 0"], "td=5u r=0"
+    return words + ["10000n 0"], f"td={first_us:g}u r=0"
 
 
 def main():
@@ -70,12 +73,15 @@ def main():
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--every-fall", action="store_true")
     mode.add_argument("--every-rise", action="store_true")
+    mode.add_argument("--every-fall-short", action="store_true")
     mode.add_argument("--fine", action="store_true")
     args = parser.parse_args()
 
-    name = "rise" if args.every_rise else "step"
+    name = "rise" if args.every_rise else "fall" if args.every_fall_short else "step"
     if args.every_rise:
-        words, timing = rise_words()
+        words, timing = edge_words(5)
+    elif args.every_fall_short:
+        words, timing = edge_words(10)
     else:
         if args.every_fall:
             points, repeat = fall_corners()
