@@ -133,6 +133,7 @@ test: all
 	python3 tests/test_characterise.py
 	python3 tests/test_ctrl_flow.py
 	python3 tests/test_gates_to_spice.py
+	python3 tests/test_settle_time.py
 	tests/convert_target.sh
 
 # Every configuration in signoff/ runs whole, all at once and beside the tests, and each

@@ -15,6 +15,7 @@ CORNERS = {
 }
 BENCHES = [
     ("startup", "bias"),
+    ("bias_wake", "bias"),
     ("loop", "sc_stage"),
     ("switch", "sc_stage"),
     ("shift", "sc_stage with phases, ladder and comparators"),

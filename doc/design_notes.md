@@ -18,6 +18,9 @@ These notes keep each design failure met while building the converter, with its 
 - **Model check failure at ss.** pfet_01v8_hvt at L = 0.5 stops ngspice with a fatal model parameter check at ss, so L = 1 is used.
 - **False comparator offset.** The default time step across the strobe edge let the latch resolve the wrong way and showed an offset of −33 mV. The trip bench limits the step to 100 ps, which agrees with a 20 ps reference.
 - **Trip bench too slow.** A staircase of strobes took 94 to 117 s. A bisection with single-strobe runs, starting from a known Q, takes 22 s.
+- **Bias wake read the whole window.** The first bias_wake runs gave 130 us, the length of the window, at every corner. Under the trapezoidal rule the current of the probe source rang by about ±8 nA from one step to the next around the right mean, so it never stayed in a 2% band. The bench runs with Gear.
+- **IBIAS settled long before the mirror.** With Gear, IBIAS itself settled within 2 us of the wake, while the gates of the stage's 27 mirror units took about 20 us more to charge. The bench now judges the wake on the current of one mirror unit, 18 to 31 us over the corners on the schematic.
+- **A stuck bias read as settled.** With the start-up device not armed in power-down, the bias stayed off after a wake from running, and its copy current settled at once to its own final value of 2 pA. Both wakes are now held to the level after the first wake, and row bias_wake_current holds the current at the end to 20 nA.
 
 ## Phase generator
 
@@ -60,6 +63,10 @@ These notes keep each design failure met while building the converter, with its 
   The first two changes are kept. They give 68,655, 69,721 and 67,695 iterations at tt, ss_cold and ff_hot against 72,705, 74,901 and 71,085, with the same codes in the convert bench (the five draws at tt included), the steps bench and the one-level run, and no sequence error. The supply deck keeps its 4 ns breakpoints, because its sequence row was settled with them. In eight rounds that ran the old and the new deck one after the other, with no other run of ours on the host, the one-level run took at best 63.3 s at tt, 65.9 s at ss_cold and 64.1 s at ff_hot, against 79.5, 72.9 and 71.4 s before, and the new deck took 0.78, 0.87 and 0.85 of the old one's time in the median round. The host's speed drifted by up to a third between rounds. The minute of the plan is not met at any corner, and it stays in the pending list.
 - **Controller on kit cells lost a counter bit.** In the supply bench at tt, neither the converter's controller nor its replica raised DRDY after the 50th CLK edge, and the sequence check counted one missing rise. The replica's cycle counter went from 39 to 32 at the 40th edge, where bit 3 rose to 1.4 V and fell back within 0.3 ns. The replica's CLK, RST_N and supply were clean to within 8 mV. The same gate netlist alone, with the same models and clock edges of 2, 5 and 10 ns, counted right, and the Verilog gate netlist in Icarus counted right, so the netlist is sound and the failure is numerical. The runs of the bench at tt give no single cure. Without breakpoints it failed every time, and so did Gear (which also moved the supply current to 11 uA), trtol at 1, chgtol at 1e-16 and a kit clock buffer in front of the flip-flops. With breakpoints every 0.05, 0.1 or 0.2 ns for 2 to 4 ns from each rising CLK edge it counted right in all five runs with the replica. Without the replica the 0.1 ns windows still lost one count, and so did windows of 20 ps, while reltol at 1e-4 or bench clock edges of 0.2 ns counted right. The supply bench keeps windows of 0.1 ns for 3 ns (scripts/strobe_steps.py), with which CI counted right, and its row holds the count at 0. The cause is not found, so a change to the supply deck must be checked against its sequence row.
 - **Icarus limits in the controller test.** Icarus rejects unpacked structures, and a wait on a DRDY edge missed the edge that comes in the same time step as the last φ1. The test uses plain arrays and waits on the level.
+- **The clock tree ran in power-down.** The first flow run with the clock gate removed the small buffer of the PD synchroniser and drove the ungated branch from five clkbuf_16, which toggle at every CLK edge in power-down. The flow now keeps that buffer and its net (rtl/flow/keep_free_clock.tcl) and builds the clock tree behind the gate alone.
+- **Delay cells drew 350 nA at ss_cold.** The hold repair put five dlygate4sd3_1 in the controller. Their 0.5 um devices fail the kit's own model checks at ss, which signoff's runs skip, and in the stand-by bench they drew 351 nA between them at ss_cold, where the liberty gives picoamperes. The flow no longer uses the delay cells with 0.5 um devices, and hold is met with clkdlybuf4s25_1 (0.10 ns of slack at the fast corner, as before).
+- **Stand-by current of 2.4 uA at ss_cold.** With PD raised in the first track, no strobe had come, and the operating point had left both comparators' SR latches at their metastable point (CMP_H and CMP_L at 0.69 V). Each latch drew 0.82 uA, and the controller's inputs on those nets drew 0.4 uA. A chip's latches would not stay there. The stand-by bench now raises PD after the strobe of bit 1, and row standby_state holds the comparator outputs at the rails in the window.
+- **PD_A rose on a CLK fall at ff_hot.** In the routed controller on kit cells, the second PD synchroniser stage took its new state at the falling CLK edge after the first stage had changed, 5 us early. ngspice crossed that fall in one step of 2.5 us, and the flip-flop's latches switched together in it. Short steps across every CLK fall, as across every rise, put PD_A on the right edge at every corner, and row standby_pd_a_edge holds it there.
 
 ## Model characterisation
 
@@ -85,6 +92,7 @@ These notes keep each design failure met while building the converter, with its 
 - **Edges a quarter LSB below k LSB.** The sum of the decisions runs in half-LSB steps and the code is (sum + 1024) >> 1, so the ideal stage places every code edge a quarter LSB below (VIN − VREFN)/LSB = k. The directed tests of the model and the controller bench place their levels with this in mind.
 - **SNDR below the stretch row.** With the noise taken at OUT (about 200 to 280 uV in each phase) the model read 57.3 dB at tt, 57.3 dB at ss_cold and 56.8 dB at ff_hot. With the noise held across each sampling capacitor (120 to 230 uV) it reads 58.58, 58.99 and 57.80 dB in the clean-clone run of 4a9efe8, so the 59 dB stretch row is still missed at every corner, by 0.01 dB at ss_cold.
 - **Short CH unit not caught.** A CH unit drawn 15.8 by 2 um leaves CH at 505 fF instead of 895 fF at ff_hot, because CH is two units. The swap makes the stage independent of CH, so only the kT/C of the CH samples and the noise gain of phases 1 and 3 grow, and the SNDR falls from 57.80 to 57.60 dB (clean-clone run of 4a9efe8), above the row. With the unit drawn 2 by 2 um (7.5 fF), the kit's smallest, a schematic run at ff_hot reads 57.26 dB against 57.66 dB unfaulted, because the CH samples then carry the kT/C of one unit and phases 1 and 3 a higher noise gain. That is within 2% of leaving the unit out, so no slip in one of the two CH units can fail the row. The fault stays in as a listed miss. The couplings bench now also reads the MIM units of the array from the extraction and counts those drawn at another size than most of the 20, and row array_unit_size holds that count at zero. The same patch, planted as fault_ch_unit_array, fails that row with one unit off.
+- **Ladder tap one unit off not caught.** A VTH_H tap wired one unit up (1.1 V) puts the high threshold on the edge of the redundancy. The model's SNDR fell to 56.53 dB at tt, 57.32 dB at ss_cold and 56.16 dB at ff_hot in schematic runs, above the row. That patch stays in as a listed miss (fault_ladder_tap_one_unit), and the tap wired two units up (1.2 V) is the fault that moves the model, at 22.3 dB at tt. The trip search first stopped on the 1.2 V tap, because its bracket spanned 0.15 V either side of the ideal threshold. It now spans 0.3 V with one more halving, at the same resolution.
 - **Datasheet run stopped on a missed row.** `signoff sim` ends with an error when a binding row is missed, and noise_formula is. The datasheet target therefore takes its sine record from sndr_record, a bench of `configs/datasheet.toml` that runs the same command and holds no row.
 - **CI past its 30 minutes.** The first clean-clone run with the model took 37 minutes, 31 of them in the lodecyc specification and 5 in its faults. The INL, agreement and imposed-error benches now leave out the noise deck, the INL ramp has ten steps an LSB instead of sixteen, both configurations run beside the tests, and the conversion deck is 5 to 7% faster. The next run took 33 minutes (214 core-minutes, 73 of them in the thirty model_inl runs). In the second attempt the stage transient stops after one bit, the open-loop sweeps take seven points, and the kick and steps benches lead the project rows, so that short runs fill the end. The clean-clone run of 4a9efe8 took 23 minutes (151 core-minutes, 43 of them in model_inl, where a characterisation now takes 69 s), with the specification done at 20 minutes and the faults at 23. The run of 9415017, with no change to any bench, took 27 minutes (178 core-minutes), every bench 10 to 30% slower, so the margin under 30 minutes is about three minutes. With the array row's fault as a fifth fault of the lodecyc configuration, the run of 43f57dd took 28.5 minutes (171 core-minutes). Each fault then got one core, so the three model runs of fault_ch_unit ran one after another and the faults took 342 s where they had taken about 3 minutes. The couplings bench, its rows and that fault moved to signoff/sc_stage.toml, whose whole run takes under a minute beside the other. The run of 979bd35 then took 27 minutes (180 core-minutes), with the faults in 204 s.
 
