@@ -149,3 +149,58 @@ The Layout section, the crossings and sequence-check paragraphs and the Comparat
      - ``make crossings`` runs the shortest bench of each block at the four crossings and writes doc/crossings.md, where every row is met. The sequence check counts from the release of RST_N, which tests/cases/sequence_check.sp exercises.
 
 Two further suspected faults were checked and found not to hold. One was that benches whose rows do not name sc_stage would still simulate its schematic once it is drawn. They don't, because signoff builds every bench's netlist from the extraction of each listed cell that has a layout, whichever row names it. The other was that the loop bench holds X at OUT's level. It doesn't, because its DC path is shifted by the level asked, and the clean-clone run printed gain and margin at 0.5, 0.9 and 1.3 V at every corner.
+
+Review of the power-down mode
+-----------------------------
+
+The power-down mode (the PD pin, PD_A to the analog blocks, the controller's clock gate and the wake) was read against the specification, the cells and the controller, and its entry, held state, wake at ss_cold and ff_hot, mode changes and stand-by budget were worked by hand with the kit's liberty. The sequence, the gate's freedom from glitches, the wake times and the cost of the clamps in normal operation held up. Three faults were found, and the review of the first three findings showed a fourth in the earlier plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - With VP clamped to VDD, VN to VSS and START held at VDD, the start-up device XMSTART sees 1.8 V on its gate and about 1.5 V across it, and passes about 50 uA from the VP clamp to the VN clamp for the whole power-down.
+     - major
+     - A minimum NMOS (XMSTARTEN) in series with the source of XMSTART, gated by the complement of PD_A, opens that path while START stays armed, and closes as the clamps release at the wake.
+     - The bias_wake bench holds the bias's own supply current in power-down to 1 nA at every corner (row bias_standby), and the standby bench the whole converter's (rows standby_current at tt and standby_corners at every corner).
+   * - 23
+     - Counted with the routed clock tree (a clkbuf_16 ahead of the gate), the liberty energies of the synchronisers and the gate, and the mirror current left to decay into the tail, the stand-by budget came to about 29 nA against 20 nA. A bench on the Yosys netlist and the kit's cell netlists has no clock tree and reads the cells' clock energy low, so it would have passed at about 11 nA.
+     - major
+     - IBIAS is clamped to VSS in power-down, the RST_N synchroniser sits behind the gate, the PD synchroniser and the gate run on a clkbuf_1 of their own, and the flow builds its clock tree behind the gate alone. The standby bench runs the routed netlist with its clock buffers and wire capacitances, and the flow reports the controller's liberty power in power-down beside it.
+     - Row standby_current (routed controller on kit cells and the analog core on transistors, extracted stage and bias) and row standby_liberty (report_power of the routed controller with the typical liberty, at most 20 nA). The flow's liberty power at 2 kS/s is printed as run_liberty beside the supply bench's controller replica. Rows standby_state and standby_pd_a_edge guard the bench itself against latches left metastable and a PD_A on the wrong edge, two ways in which it read wrong while it was built (design notes).
+   * - 24
+     - A wake bench that compares the first code after the wake with the next one passes a converter that never wakes. With START not armed the bias stays off, the sink pulls OUT to VSS, every bit decides D = −1 and both codes read 0.
+     - major
+     - The wake bench converts 1.2 V once before power-down, raises PD in the middle of the next conversion, releases it 200 us later, and compares the first code after the wake with the code before power-down.
+     - Row wake_code at every corner on the extracted stage. The planted fault fault_wake_start leaves out XMARM, the device that arms START, and must fail row bias_wake_time, in which a bias that stays off after a wake from running is held to the level of the first wake. The wake bench's sequence check counts again from the fall of PD (row sequence_wake), and row wake_analog holds the mirror gate, the ladder taps and OUT to 55 us after PD_A falls.
+   * - 25
+     - Finding 8 took CH as one capacitor. CH is two units of the array, and the swap makes the stage independent of CH, so a CH unit drawn at a hundredth of its area moves the model's SNDR by 0.2 to 0.4 dB, and no planted fault that the project catches moved a figure of the model.
+     - major
+     - The fault that moves the model is a comparator tap of the ladder wired off its node. The model takes its trip points from the trip simulation with the real ladder, so a threshold past the edge of the redundancy loses codes there. The CH fault stays in as a listed miss and is caught by the array's unit-size row.
+     - fault_ladder_tap (VTH_H two units up, 1.2 V) must fail row sndr. The same slip one unit up (1.1 V) leaves the threshold on the edge of the redundancy and is not caught, so fault_ladder_tap_one_unit stands in signoff/pending as a listed miss with its figures. fault_ch_unit stays listed, and fault_ch_unit_array fails row array_unit_size.
+
+Review after the model
+----------------------
+
+One conversion of 1.2 V at ff_hot on the extracted stage was read node by node, and the closed-loop .noise of phase 1 at ff_hot was broken down by device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - The formula n(1 + gm3/gm1)·kT/(β·Cc) + kT/C of finding 6 leaves out the second stage. Of the 194 uV held on CA in phase 1 at ff_hot, the input pair gives 39% of the power and the second-stage sink, PMOS and nulling resistor 38%, which they put at OUT above the loop bandwidth. The 25% row therefore cannot be met by this topology as simulated.
+     - major
+     - The noise_formula row stays as it is, listed with its three attempts. Work towards the 59 dB stretch row takes its budget from the device breakdown rather than from the formula.
+     - The characterisation prints the noise of each phase at ff_hot (row noise_formula, pending), and model_sndr gives sndr and sndr_stretch at every corner.
