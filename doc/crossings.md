@@ -15,58 +15,73 @@ Each block's shortest bench runs once at the corners below, on the netlists that
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Bias reference current 200 us after a supply ramp from 0 V to vdd, on transistors (a stuck bias carries under 1 nA) | at least 20 | 47.478 | nA | ff_hot_high_passives ramp_us=10 | 47.478 | 61.547 | met |
+| Bias reference current 200 us after a supply ramp from 0 V to vdd, on transistors (a stuck bias carries under 1 nA) | at least 20 | 47.473 | nA | ff_hot_high_passives ramp_us=10 | 47.473 | 61.541 | met |
 
 | Run | iref_na | start_us | idd_na |
 |---|---|---|---|
-| ff_hot_high_passives_ramp_us_10 | 47.4785 | 7.13959 | 141.983 |
-| ff_hot_high_passives_ramp_us_1000 | 47.4785 | 547.571 | 141.983 |
-| ff_hot_low_supply_ramp_us_10 | 61.5468 | 8.5312 | 184.487 |
-| ff_hot_low_supply_ramp_us_1000 | 61.5467 | 647.853 | 184.487 |
-| ss_cold_low_passives_ramp_us_10 | 54.3163 | 9.95579 | 162.998 |
-| ss_cold_low_passives_ramp_us_1000 | 54.3164 | 804.623 | 162.998 |
-| ss_hot_ramp_us_10 | 48.8779 | 8.90891 | 146.525 |
-| ss_hot_ramp_us_1000 | 48.8779 | 675.499 | 146.525 |
+| ff_hot_high_passives_ramp_us_10 | 47.4731 | 7.15218 | 141.984 |
+| ff_hot_high_passives_ramp_us_1000 | 47.4731 | 548.624 | 141.984 |
+| ff_hot_low_supply_ramp_us_10 | 61.5413 | 8.52674 | 184.484 |
+| ff_hot_low_supply_ramp_us_1000 | 61.5413 | 647.84 | 184.484 |
+| ss_cold_low_passives_ramp_us_10 | 54.3133 | 9.97652 | 162.995 |
+| ss_cold_low_passives_ramp_us_1000 | 54.3134 | 807.087 | 162.995 |
+| ss_hot_ramp_us_10 | 48.8741 | 8.98494 | 146.523 |
+| ss_hot_ramp_us_1000 | 48.8741 | 677.568 | 146.523 |
+
+## bias_wake (bias)
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Time from the fall of PD_A until the current of one mirror unit of the stage stays within 2 % of its final value, after a power-down from the operating point and one entered from running, bias alone with the stage's mirror | at most 55 | 24.868 | us | ss_hot | 19.88 | 24.868 | met |
+| Current of one mirror unit at the end of the run, after the second wake (a stuck bias carries under 1 nA) | at least 20 | 48.672 | nA | ff_hot_high_passives | 48.672 | 62.953 | met |
+| Supply current of the bias in power-down, 10 to 20 us after PD_A rises from running | at most 1 | 0.061454 | nA | ff_hot_high_passives | 0.024705 | 0.061454 | met |
+
+| Run | wake_first_us | wake_second_us | wake_us | iref_na | copy_na | idd_pd_na |
+|---|---|---|---|---|---|---|
+| ff_hot_high_passives | 21.9342 | 21.9343 | 21.9343 | 47.4731 | 48.6718 | 0.0614542 |
+| ff_hot_low_supply | 19.8798 | 19.8798 | 19.8798 | 61.5413 | 62.9527 | 0.0519858 |
+| ss_cold_low_passives | 23.8577 | 23.8579 | 23.8579 | 54.3134 | 55.5581 | 0.0247053 |
+| ss_hot | 24.8677 | 24.8674 | 24.8677 | 48.8741 | 49.9826 | 0.0368054 |
 
 ## loop (sc_stage)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | OTA loop gain in the doubling phase, extracted stage | at least 70 | 80.448 | dB | ff_hot_low_supply temp=70 | 80.448 | 84.556 | met |
-| OTA phase margin in the doubling phase, extracted stage | at least 55 | 75.435 | deg | ss_cold_low_passives temp=0 | 75.435 | 77.088 | met |
-| OTA phase margin with CH in feedback (phases 1 and 3), lowest of the three output levels | at least 60 | 66.989 | deg | ss_cold_low_passives temp=0 | 66.989 | 70.519 | met |
-| OTA offset at X, mean and three sigma of its magnitude over fixed-seed mismatch draws | at most 6 | 3.9698 | mV | ss_hot, 3sigma of 5 samples | -0.58456 | 3.9698 | met |
+| OTA phase margin in the doubling phase, extracted stage | at least 55 | 75.425 | deg | ss_cold_low_passives temp=0 | 75.425 | 77.08 | met |
+| OTA phase margin with CH in feedback (phases 1 and 3), lowest of the three output levels | at least 60 | 66.972 | deg | ss_cold_low_passives temp=0 | 66.972 | 70.505 | met |
+| OTA offset at X, mean and three sigma of its magnitude over fixed-seed mismatch draws | at most 6 | 2.9187 | mV | ss_cold_low_passives, 3sigma of 5 samples | -1.021 | 2.9187 | met |
 
 | Run | gain_db | pm_deg | pm_phi1_deg | pm_phi2_deg | ugf_mhz | vos_mv | vos_abs_mv | idd_ua |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot_high_passives_sample_1 | 84.7544 | 77.8037 | 71.9414 | 83.5704 | 0.181999 | -1.40772 | 1.40772 | 1.43518 |
-| ff_hot_high_passives_sample_2 | 84.3427 | 76.5808 | 69.6253 | 82.2546 | 0.146993 | 2.60209 | 2.60209 | 1.16489 |
-| ff_hot_high_passives_sample_3 | 84.451 | 76.7194 | 69.8871 | 82.4058 | 0.155223 | -1.75096 | 1.75096 | 1.22483 |
-| ff_hot_high_passives_sample_4 | 84.5473 | 77.1912 | 70.7297 | 82.8562 | 0.16319 | 0.613292 | 0.613292 | 1.29823 |
-| ff_hot_high_passives_sample_5 | 84.4046 | 77.1637 | 70.5537 | 82.6693 | 0.149347 | 2.12491 | 2.12491 | 1.21158 |
-| ff_hot_high_passives_temp_0 | 84.5563 | 76.9183 | 70.1703 | 82.5378 | 0.160293 | 0.0848722 | 0.0848722 | 1.04426 |
-| ff_hot_high_passives_temp_70 | 84.5006 | 77.0878 | 70.5193 | 82.7434 | 0.159068 | 0.135404 | 0.135404 | 1.26496 |
-| ff_hot_low_supply_sample_1 | 80.5565 | 76.2283 | 68.7679 | 81.8803 | 0.283555 | -1.35022 | 1.35022 | 1.84527 |
-| ff_hot_low_supply_sample_2 | 80.3037 | 75.1817 | 66.9051 | 80.9013 | 0.230862 | 2.63405 | 2.63405 | 1.50416 |
-| ff_hot_low_supply_sample_3 | 80.3874 | 75.2823 | 67.0887 | 80.9427 | 0.242899 | -1.67918 | 1.67918 | 1.57757 |
-| ff_hot_low_supply_sample_4 | 80.4495 | 75.776 | 67.7967 | 81.2966 | 0.254968 | 0.643209 | 0.643209 | 1.66907 |
-| ff_hot_low_supply_sample_5 | 80.3148 | 75.8382 | 67.7913 | 81.2176 | 0.234412 | 2.12551 | 2.12551 | 1.56335 |
-| ff_hot_low_supply_temp_0 | 80.8254 | 75.5403 | 67.3621 | 81.1024 | 0.248944 | 0.112704 | 0.112704 | 1.34189 |
-| ff_hot_low_supply_temp_70 | 80.4483 | 75.6356 | 67.6673 | 81.2668 | 0.249017 | 0.167665 | 0.167665 | 1.62972 |
-| ss_cold_low_passives_sample_1 | 81.0494 | 75.754 | 68.3281 | 81.4481 | 0.303435 | -1.39179 | 1.39179 | 1.65425 |
-| ss_cold_low_passives_sample_2 | 80.8422 | 75.0996 | 66.1482 | 80.2558 | 0.238847 | 2.5856 | 2.5856 | 1.29647 |
-| ss_cold_low_passives_sample_3 | 80.924 | 75.2419 | 66.2753 | 80.4494 | 0.25295 | -1.72346 | 1.72346 | 1.36836 |
-| ss_cold_low_passives_sample_4 | 80.9572 | 75.5599 | 67.1251 | 80.5663 | 0.267519 | 0.593665 | 0.593665 | 1.46245 |
-| ss_cold_low_passives_sample_5 | 80.8514 | 75.7301 | 67.2572 | 80.7077 | 0.242929 | 2.06527 | 2.06527 | 1.35796 |
-| ss_cold_low_passives_temp_0 | 80.9251 | 75.4347 | 66.9885 | 80.6937 | 0.260577 | 0.116058 | 0.116058 | 1.42505 |
-| ss_cold_low_passives_temp_70 | 80.7045 | 75.4918 | 67.2651 | 80.9 | 0.26172 | 0.173062 | 0.173062 | 1.72471 |
-| ss_hot_sample_1 | 80.832 | 77.488 | 71.0784 | 83.1032 | 0.184618 | -1.37319 | 1.37319 | 1.45962 |
-| ss_hot_sample_2 | 80.5891 | 76.5438 | 68.9189 | 82.0171 | 0.149772 | 2.63089 | 2.63089 | 1.18566 |
-| ss_hot_sample_3 | 80.6957 | 76.7026 | 69.1244 | 82.1903 | 0.157809 | -1.71339 | 1.71339 | 1.24417 |
-| ss_hot_sample_4 | 80.7136 | 77.13 | 69.9155 | 82.3646 | 0.165665 | 0.63985 | 0.63985 | 1.31712 |
-| ss_hot_sample_5 | 80.6068 | 77.1527 | 69.8373 | 82.3462 | 0.152101 | 2.13979 | 2.13979 | 1.23448 |
-| ss_hot_temp_0 | 80.8899 | 76.8648 | 69.327 | 82.1737 | 0.160966 | 0.103859 | 0.103859 | 1.06033 |
-| ss_hot_temp_70 | 80.6902 | 76.9753 | 69.7456 | 82.4031 | 0.161708 | 0.16111 | 0.16111 | 1.28634 |
+| ff_hot_high_passives_sample_1 | 84.6276 | 77.4491 | 71.2455 | 83.1396 | 0.16938 | -1.14438 | 1.14438 | 1.34735 |
+| ff_hot_high_passives_sample_2 | 84.2933 | 76.3523 | 69.1686 | 81.9911 | 0.142689 | 0.0518366 | 0.0518366 | 1.13231 |
+| ff_hot_high_passives_sample_3 | 84.5008 | 76.9656 | 70.3268 | 82.6606 | 0.159596 | -1.78819 | 1.78819 | 1.25964 |
+| ff_hot_high_passives_sample_4 | 84.479 | 76.7035 | 69.8925 | 82.4576 | 0.158344 | -0.714876 | 0.714876 | 1.24449 |
+| ff_hot_high_passives_sample_5 | 84.5191 | 77.3868 | 71.0008 | 82.9764 | 0.159603 | 1.10685 | 1.10685 | 1.28685 |
+| ff_hot_high_passives_temp_0 | 84.5558 | 76.9107 | 70.1564 | 82.531 | 0.160278 | 0.0846128 | 0.0846128 | 1.04419 |
+| ff_hot_high_passives_temp_70 | 84.4999 | 77.0799 | 70.5047 | 82.7363 | 0.159047 | 0.135152 | 0.135152 | 1.26483 |
+| ff_hot_low_supply_sample_1 | 80.562 | 75.9425 | 68.2123 | 81.5943 | 0.264442 | -1.10093 | 1.10093 | 1.73329 |
+| ff_hot_low_supply_sample_2 | 80.3468 | 75.0186 | 66.5636 | 80.5964 | 0.224347 | 0.0731286 | 0.0731286 | 1.46232 |
+| ff_hot_low_supply_sample_3 | 80.4256 | 75.5892 | 67.4843 | 81.1008 | 0.249922 | -1.75634 | 1.75634 | 1.6233 |
+| ff_hot_low_supply_sample_4 | 80.5061 | 75.2435 | 67.0748 | 81.0455 | 0.247746 | -0.67947 | 0.67947 | 1.6023 |
+| ff_hot_low_supply_sample_5 | 80.4646 | 75.9769 | 68.1297 | 81.4809 | 0.249802 | 1.10549 | 1.10549 | 1.6556 |
+| ff_hot_low_supply_temp_0 | 80.8251 | 75.5308 | 67.346 | 81.094 | 0.248922 | 0.112496 | 0.112496 | 1.34181 |
+| ff_hot_low_supply_temp_70 | 80.448 | 75.6258 | 67.6505 | 81.258 | 0.248987 | 0.167462 | 0.167462 | 1.62958 |
+| ss_cold_low_passives_sample_1 | 81.0068 | 75.81 | 67.6319 | 81.2071 | 0.279887 | -1.15096 | 1.15096 | 1.5347 |
+| ss_cold_low_passives_sample_2 | 80.8635 | 74.765 | 65.7772 | 80.0584 | 0.230661 | 0.00790769 | 0.00790769 | 1.25224 |
+| ss_cold_low_passives_sample_3 | 80.9677 | 75.3354 | 66.8022 | 80.6826 | 0.261918 | -1.81045 | 1.81045 | 1.41946 |
+| ss_cold_low_passives_sample_4 | 80.9595 | 75.1169 | 66.2737 | 80.2799 | 0.258787 | -0.731856 | 0.731856 | 1.39362 |
+| ss_cold_low_passives_sample_5 | 80.9216 | 75.8625 | 67.4501 | 80.9947 | 0.261272 | 1.043 | 1.043 | 1.4496 |
+| ss_cold_low_passives_temp_0 | 80.9248 | 75.4254 | 66.9723 | 80.6853 | 0.260553 | 0.115856 | 0.115856 | 1.42497 |
+| ss_cold_low_passives_temp_70 | 80.7042 | 75.4822 | 67.2483 | 80.8913 | 0.261695 | 0.172867 | 0.172867 | 1.72461 |
+| ss_hot_sample_1 | 80.7744 | 77.3564 | 70.3963 | 82.8346 | 0.172019 | -1.11492 | 1.11492 | 1.36998 |
+| ss_hot_sample_2 | 80.6114 | 76.2992 | 68.5181 | 81.7159 | 0.145401 | 0.0730895 | 0.0730895 | 1.1518 |
+| ss_hot_sample_3 | 80.7311 | 76.9032 | 69.5835 | 82.3538 | 0.162322 | -1.76494 | 1.76494 | 1.28107 |
+| ss_hot_sample_4 | 80.7139 | 76.6396 | 69.1281 | 82.1098 | 0.160849 | -0.687427 | 0.687427 | 1.26348 |
+| ss_hot_sample_5 | 80.6815 | 77.3475 | 70.1819 | 82.629 | 0.162142 | 1.12084 | 1.12084 | 1.30624 |
+| ss_hot_temp_0 | 80.8895 | 76.8573 | 69.3132 | 82.1669 | 0.160951 | 0.103593 | 0.103593 | 1.06025 |
+| ss_hot_temp_70 | 80.6898 | 76.9675 | 69.7314 | 82.3961 | 0.161691 | 0.160857 | 0.160857 | 1.28625 |
 
 ## switch (sc_stage)
 
@@ -85,59 +100,59 @@ Each block's shortest bench runs once at the corners below, on the netlists that
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residue shift c of one bit with D = 0 from v = 0 (4 Vos and the net injection), mean and three sigma over fixed-seed mismatch draws | at least -40, at most 40 | -19.488 | mV | ss_cold_low_passives, 3sigma of 5 samples | -19.488 | 12.76 | met on the schematic |
+| Residue shift c of one bit with D = 0 from v = 0 (4 Vos and the net injection), mean and three sigma over fixed-seed mismatch draws | at least -40, at most 40 | -17.525 | mV | ss_cold_low_passives, 3sigma of 5 samples | -17.525 | 9.1594 | met on the schematic |
 
 | Run | residue_bit1_mv | residue_bit2_mv | shift_mv |
 |---|---|---|---|
-| ff_hot_high_passives_sample_1 | -2.1484 | -11.7547 | -7.4579 |
-| ff_hot_high_passives_sample_2 | -1.0805 | -5.2743 | -3.1133 |
-| ff_hot_high_passives_sample_3 | -0.9772 | -5.6804 | -3.726 |
-| ff_hot_high_passives_sample_4 | -1.6696 | -10.487 | -7.1478 |
-| ff_hot_high_passives_sample_5 | 1.2762 | 8.2179 | 5.6655 |
-| ff_hot_low_supply_sample_1 | -1.9106 | -12.4773 | -8.6561 |
-| ff_hot_low_supply_sample_2 | -1.054 | -4.3382 | -2.2302 |
-| ff_hot_low_supply_sample_3 | -0.924 | -5.6016 | -3.7536 |
-| ff_hot_low_supply_sample_4 | -1.7709 | -10.3169 | -6.7751 |
-| ff_hot_low_supply_sample_5 | 1.7346 | 8.1305 | 4.6613 |
-| ss_cold_low_passives_sample_1 | -2.112 | -12.2291 | -8.0051 |
-| ss_cold_low_passives_sample_2 | -0.607 | -3.8115 | -2.5975 |
-| ss_cold_low_passives_sample_3 | -0.7581 | -6.5752 | -5.059 |
-| ss_cold_low_passives_sample_4 | -1.9669 | -11.0016 | -7.0678 |
-| ss_cold_low_passives_sample_5 | 1.4733 | 8.2529 | 5.3063 |
-| ss_hot_sample_1 | -2.4217 | -12.296 | -7.4526 |
-| ss_hot_sample_2 | -0.8398 | -5.733 | -4.0534 |
-| ss_hot_sample_3 | -1.4347 | -6.1025 | -3.2331 |
-| ss_hot_sample_4 | -1.3184 | -9.9696 | -7.3328 |
-| ss_hot_sample_5 | 1.3533 | 8.0516 | 5.345 |
+| ff_hot_high_passives_sample_1 | -0.2521 | -0.1071 | 0.3971 |
+| ff_hot_high_passives_sample_2 | 0.3903 | 1.1828 | 0.4022 |
+| ff_hot_high_passives_sample_3 | -1.7907 | -9.0148 | -5.4334 |
+| ff_hot_high_passives_sample_4 | -2.1336 | -12.6537 | -8.3865 |
+| ff_hot_high_passives_sample_5 | -1.7403 | -10.7243 | -7.2437 |
+| ff_hot_low_supply_sample_1 | 0.1097 | -0.2642 | -0.4836 |
+| ff_hot_low_supply_sample_2 | 0.0225 | 1.7096 | 1.6646 |
+| ff_hot_low_supply_sample_3 | -1.3301 | -8.3356 | -5.6754 |
+| ff_hot_low_supply_sample_4 | -2.1417 | -11.9617 | -7.6783 |
+| ff_hot_low_supply_sample_5 | -1.93 | -10.6227 | -6.7627 |
+| ss_cold_low_passives_sample_1 | 0.9284 | -0.3767 | -2.2335 |
+| ss_cold_low_passives_sample_2 | -0.3297 | 0.9137 | 1.5731 |
+| ss_cold_low_passives_sample_3 | -1.2637 | -7.3644 | -4.837 |
+| ss_cold_low_passives_sample_4 | -1.9117 | -12.5165 | -8.6931 |
+| ss_cold_low_passives_sample_5 | -1.7076 | -11.8421 | -8.4269 |
+| ss_hot_sample_1 | -0.2635 | -1.1229 | -0.5959 |
+| ss_hot_sample_2 | 0.0673 | 1.8756 | 1.741 |
+| ss_hot_sample_3 | -1.9193 | -9.9989 | -6.1603 |
+| ss_hot_sample_4 | -2.1694 | -12.5501 | -8.2113 |
+| ss_hot_sample_5 | -1.4006 | -10.2029 | -7.4017 |
 
 ## trip (ladder and comparator)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest error of either comparator trip point with the real ladder, its kickback and an OUT source like the stage, every mismatch draw | at most 60 | 12.451 | mV | ff_hot_high_passives sample 5 | 7.4707 | 12.451 | met on the schematic |
+| Largest error of either comparator trip point with the real ladder, its kickback and an OUT source like the stage, every mismatch draw | at most 60 | 9.5215 | mV | ff_hot_high_passives sample 2 | 2.7832 | 9.5215 | met on the schematic |
 
 | Run | trip_h_mv | trip_l_mv | trip_err_mv | ladder_h_mv | ladder_l_mv | iladder_na | strobe_fc | icmp_na | ileak_cmp_na |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_hot_high_passives_sample_1 | 8.05664 | 3.95508 | 8.05664 | 0.021 | 0.0834 | 154.012 | 106.685 | 2.92012 | 0.252984 |
-| ff_hot_high_passives_sample_2 | 9.22852 | 1.31836 | 9.22852 | -0.1021 | -0.2098 | 154.041 | 106.868 | 2.91452 | 0.242818 |
-| ff_hot_high_passives_sample_3 | -9.22852 | 6.29883 | 9.22852 | 0 | -0.0763 | 153.982 | 107.753 | 2.99678 | 0.30296 |
-| ff_hot_high_passives_sample_4 | 6.29883 | 8.34961 | 8.34961 | 0.096 | 0.1582 | 153.993 | 115.395 | 3.12976 | 0.244884 |
-| ff_hot_high_passives_sample_5 | -2.49023 | 12.4512 | 12.4512 | -0.0853 | -0.0122 | 153.848 | 109.805 | 3.03725 | 0.292137 |
-| ff_hot_low_supply_sample_1 | 8.05664 | 5.71289 | 8.05664 | 0.019 | 0.0838 | 205.708 | 81.2558 | 2.18361 | 0.152218 |
-| ff_hot_low_supply_sample_2 | 9.52148 | 1.31836 | 9.52148 | -0.104 | -0.2083 | 205.747 | 83.0891 | 2.22552 | 0.148295 |
-| ff_hot_low_supply_sample_3 | -10.9863 | 6.00586 | 10.9863 | -0.0017 | -0.0772 | 205.668 | 83.4377 | 2.26903 | 0.183089 |
-| ff_hot_low_supply_sample_4 | 7.4707 | 8.64258 | 8.64258 | 0.095 | 0.1588 | 205.683 | 84.1179 | 2.24936 | 0.14641 |
-| ff_hot_low_supply_sample_5 | -3.07617 | 10.9863 | 10.9863 | -0.087 | -0.0107 | 205.488 | 82.5695 | 2.24449 | 0.180253 |
-| ss_cold_low_passives_sample_1 | 7.4707 | 4.83398 | 7.4707 | 0.017 | 0.083 | 228.274 | 79.823 | 2.03681 | 0.0412351 |
-| ss_cold_low_passives_sample_2 | 8.34961 | 1.02539 | 8.34961 | -0.1055 | -0.2074 | 228.315 | 78.5405 | 2.00479 | 0.0412768 |
-| ss_cold_low_passives_sample_3 | -10.6934 | 5.12695 | 10.6934 | -0.0036 | -0.08 | 228.227 | 78.5777 | 2.00568 | 0.0412409 |
-| ss_cold_low_passives_sample_4 | 5.41992 | 8.64258 | 8.64258 | 0.094 | 0.1582 | 228.245 | 79.6955 | 2.03362 | 0.0412326 |
-| ss_cold_low_passives_sample_5 | -3.66211 | 10.4004 | 10.4004 | -0.0882 | -0.0098 | 228.029 | 78.4257 | 2.00188 | 0.041242 |
-| ss_hot_sample_1 | 8.05664 | 5.41992 | 8.05664 | 0.02 | 0.0832 | 164.759 | 79.833 | 2.04437 | 0.048547 |
-| ss_hot_sample_2 | 9.22852 | 1.31836 | 9.22852 | -0.1027 | -0.2094 | 164.79 | 81.8271 | 2.09544 | 0.049757 |
-| ss_hot_sample_3 | -10.6934 | 5.71289 | 10.6934 | -0.0003 | -0.0773 | 164.727 | 79.6339 | 2.04038 | 0.0495383 |
-| ss_hot_sample_4 | 6.29883 | 8.93555 | 8.93555 | 0.096 | 0.1581 | 164.738 | 80.376 | 2.05763 | 0.0482254 |
-| ss_hot_sample_5 | -3.07617 | 10.9863 | 10.9863 | -0.0858 | -0.0118 | 164.583 | 80.5174 | 2.06398 | 0.0510482 |
+| ff_hot_high_passives_sample_1 | -6.88477 | 4.24805 | 6.88477 | 0.084 | 0.1888 | 153.98 | 110.125 | 3.03111 | 0.277984 |
+| ff_hot_high_passives_sample_2 | 5.71289 | 9.52148 | 9.52148 | -0.0411 | -0.1082 | 154.01 | 107.866 | 2.96812 | 0.271462 |
+| ff_hot_high_passives_sample_3 | 6.00586 | -6.88477 | 6.88477 | 0.063 | 0.0272 | 153.951 | 105.592 | 2.879 | 0.239205 |
+| ff_hot_high_passives_sample_4 | -7.17773 | 7.4707 | 7.4707 | 0.161 | 0.2664 | 153.96 | 112.649 | 3.08882 | 0.272594 |
+| ff_hot_high_passives_sample_5 | 0.732422 | 4.24805 | 4.24805 | -0.0246 | 0.089 | 153.817 | 108.277 | 3.00121 | 0.294283 |
+| ff_hot_low_supply_sample_1 | -8.05664 | 4.24805 | 8.05664 | 0.173 | 0.341 | 205.602 | 81.7588 | 2.21312 | 0.169147 |
+| ff_hot_low_supply_sample_2 | 2.49023 | 8.05664 | 8.05664 | 0.039 | 0.0297 | 205.649 | 84.0004 | 2.26375 | 0.163742 |
+| ff_hot_low_supply_sample_3 | 6.00586 | -7.76367 | 7.76367 | 0.147 | 0.1703 | 205.566 | 83.0394 | 2.21895 | 0.142966 |
+| ff_hot_low_supply_sample_4 | -9.22852 | 8.34961 | 9.22852 | 0.258 | 0.4314 | 205.57 | 83.832 | 2.26118 | 0.165376 |
+| ff_hot_low_supply_sample_5 | -1.61133 | 2.7832 | 2.7832 | 0.055 | 0.2255 | 205.391 | 82.8061 | 2.25317 | 0.18302 |
+| ss_cold_low_passives_sample_1 | -7.4707 | 3.95508 | 7.4707 | 0.266 | 0.4988 | 228.084 | 78.5694 | 2.00712 | 0.0428806 |
+| ss_cold_low_passives_sample_2 | 3.95508 | 8.05664 | 8.05664 | 0.116 | 0.1621 | 228.147 | 78.598 | 2.00783 | 0.0428795 |
+| ss_cold_low_passives_sample_3 | 5.12695 | -8.05664 | 8.05664 | 0.232 | 0.3119 | 228.049 | 78.5712 | 2.00715 | 0.0428743 |
+| ss_cold_low_passives_sample_4 | -8.64258 | 8.05664 | 8.64258 | 0.367 | 0.6132 | 228.037 | 78.2466 | 1.99902 | 0.0428555 |
+| ss_cold_low_passives_sample_5 | -0.439453 | 3.07617 | 3.07617 | 0.131 | 0.3559 | 227.862 | 78.643 | 2.00897 | 0.0428915 |
+| ss_hot_sample_1 | -7.17773 | 4.24805 | 7.17773 | 0.218 | 0.4125 | 164.65 | 81.4325 | 2.08724 | 0.0514272 |
+| ss_hot_sample_2 | 3.95508 | 8.34961 | 8.34961 | 0.076 | 0.089 | 164.691 | 81.9121 | 2.09845 | 0.0506472 |
+| ss_hot_sample_3 | 6.00586 | -7.4707 | 7.4707 | 0.188 | 0.2362 | 164.623 | 79.7017 | 2.0429 | 0.050357 |
+| ss_hot_sample_4 | -8.64258 | 8.34961 | 8.64258 | 0.309 | 0.5127 | 164.621 | 82.1804 | 2.10548 | 0.050974 |
+| ss_hot_sample_5 | -0.439453 | 3.07617 | 3.07617 | 0.092 | 0.2839 | 164.485 | 79.8212 | 2.04886 | 0.0533341 |
 
 ## timing (phases)
 
