@@ -183,7 +183,7 @@ The power-down mode (the PD pin, PD_A to the analog blocks, the controller's clo
      - Finding 8 took CH as one capacitor. CH is two units of the array, and the swap makes the stage independent of CH, so a CH unit drawn at a hundredth of its area moves the model's SNDR by 0.2 to 0.4 dB, and no planted fault that the project catches moved a figure of the model.
      - major
      - The fault that moves the model is a comparator tap of the ladder wired off its node. The model takes its trip points from the trip simulation with the real ladder, so a threshold past the edge of the redundancy loses codes there. The CH fault stays in as a listed miss and is caught by the array's unit-size row.
-     - fault_ladder_tap (VTH_H two units up, 1.2 V) must fail row sndr. The same slip one unit up (1.1 V) leaves the threshold on the edge of the redundancy and is not caught, so fault_ladder_tap_one_unit stands in signoff/pending as a listed miss with its figures. fault_ch_unit stays listed, and fault_ch_unit_array fails row array_unit_size.
+     - fault_ladder_tap (VTH_H one unit up, 1.1 V, on the edge of the redundancy) must fail row sndr. In the clean-clone run of c7a01c1 it read 54.98 dB at ff_hot, with two of the three corners below 56 dB. fault_ch_unit stays listed, and fault_ch_unit_array fails row array_unit_size.
 
 Review after the model
 ----------------------

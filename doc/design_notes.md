@@ -92,7 +92,7 @@ These notes keep each design failure met while building the converter, with its 
 - **Edges a quarter LSB below k LSB.** The sum of the decisions runs in half-LSB steps and the code is (sum + 1024) >> 1, so the ideal stage places every code edge a quarter LSB below (VIN − VREFN)/LSB = k. The directed tests of the model and the controller bench place their levels with this in mind.
 - **SNDR below the stretch row.** With the noise taken at OUT (about 200 to 280 uV in each phase) the model read 57.3 dB at tt, 57.3 dB at ss_cold and 56.8 dB at ff_hot. With the noise held across each sampling capacitor (120 to 230 uV) it reads 58.58, 58.99 and 57.80 dB in the clean-clone run of 4a9efe8, so the 59 dB stretch row is still missed at every corner, by 0.01 dB at ss_cold.
 - **Short CH unit not caught.** A CH unit drawn 15.8 by 2 um leaves CH at 505 fF instead of 895 fF at ff_hot, because CH is two units. The swap makes the stage independent of CH, so only the kT/C of the CH samples and the noise gain of phases 1 and 3 grow, and the SNDR falls from 57.80 to 57.60 dB (clean-clone run of 4a9efe8), above the row. With the unit drawn 2 by 2 um (7.5 fF), the kit's smallest, a schematic run at ff_hot reads 57.26 dB against 57.66 dB unfaulted, because the CH samples then carry the kT/C of one unit and phases 1 and 3 a higher noise gain. That is within 2% of leaving the unit out, so no slip in one of the two CH units can fail the row. The fault stays in as a listed miss. The couplings bench now also reads the MIM units of the array from the extraction and counts those drawn at another size than most of the 20, and row array_unit_size holds that count at zero. The same patch, planted as fault_ch_unit_array, fails that row with one unit off.
-- **Ladder tap one unit off not caught.** A VTH_H tap wired one unit up (1.1 V) puts the high threshold on the edge of the redundancy. The model's SNDR fell to 56.53 dB at tt, 57.32 dB at ss_cold and 56.16 dB at ff_hot in schematic runs, above the row. That patch stays in as a listed miss (fault_ladder_tap_one_unit), and the tap wired two units up (1.2 V) is the fault that moves the model, at 22.3 dB at tt. The trip search first stopped on the 1.2 V tap, because its bracket spanned 0.15 V either side of the ideal threshold. It now spans 0.3 V with one more halving, at the same resolution.
+- **Ladder tap one unit off passed on the schematic.** A VTH_H tap wired one unit up (1.1 V) puts the high threshold on the edge of the redundancy. In schematic runs the model's SNDR fell by about 2 dB, to 56.53 dB at tt, 57.32 dB at ss_cold and 56.16 dB at ff_hot, above the row. A tap two units up (1.2 V) gave 22.3 dB at tt and was kept as the fault for a while. The trip search first stopped on that tap, because its bracket spanned 0.15 V either side of the ideal threshold, and it now spans 0.3 V with one more halving, at the same resolution. On the extracted stage in the clean-clone run of c7a01c1 the one-unit slip reads 54.98 dB at ff_hot, with two corners below the row (54.98 to 56.32 dB), so it is the planted fault fault_ladder_tap and the two-unit patch was dropped.
 - **Datasheet run stopped on a missed row.** `signoff sim` ends with an error when a binding row is missed, and noise_formula is. The datasheet target therefore takes its sine record from sndr_record, a bench of `configs/datasheet.toml` that runs the same command and holds no row.
 - **CI past its 30 minutes.** The first clean-clone run with the model took 37 minutes, 31 of them in the lodecyc specification and 5 in its faults. The INL, agreement and imposed-error benches now leave out the noise deck, the INL ramp has ten steps an LSB instead of sixteen, both configurations run beside the tests, and the conversion deck is 5 to 7% faster. The next run took 33 minutes (214 core-minutes, 73 of them in the thirty model_inl runs). In the second attempt the stage transient stops after one bit, the open-loop sweeps take seven points, and the kick and steps benches lead the project rows, so that short runs fill the end. The clean-clone run of 4a9efe8 took 23 minutes (151 core-minutes, 43 of them in model_inl, where a characterisation now takes 69 s), with the specification done at 20 minutes and the faults at 23. The run of 9415017, with no change to any bench, took 27 minutes (178 core-minutes), every bench 10 to 30% slower, so the margin under 30 minutes is about three minutes. With the array row's fault as a fifth fault of the lodecyc configuration, the run of 43f57dd took 28.5 minutes (171 core-minutes). Each fault then got one core, so the three model runs of fault_ch_unit ran one after another and the faults took 342 s where they had taken about 3 minutes. The couplings bench, its rows and that fault moved to signoff/sc_stage.toml, whose whole run takes under a minute beside the other. The run of 979bd35 then took 27 minutes (180 core-minutes), with the faults in 204 s.
 
