@@ -64,7 +64,7 @@ The figures below come from the run of `.ci/run` on a clean clone of commit 979b
 | Routing violations of the controller | 0 | | | 0 | ctrl_flow | routed controller |
 | Worst slack of the controller at the slow and the fast corner, 5% derate | 0.755 and 0.107 ns | | | at least 0 | ctrl_flow | routed controller |
 
-"Extracted" marks a bench of the stage or the bias alone on its extraction, and "extracted stage" a bench of the whole converter, with the other blocks on their schematics. The controller takes 0.05 uA of the supply current, measured on a replica on its own supply in the same run.
+"Extracted" marks a bench of the stage or the bias alone on its extraction, and "extracted stage" a bench of the whole converter, with the other blocks on their schematics.
 
 The routed controller holds 178 cells (2,085 um² of cells) on a die of 76.9 × 76.9 um, from the kit's stock OpenROAD flow on sky130hd (`scripts/ctrl_flow.py`), which takes under two minutes of one core. Its slack at the slow corner is the hold slack, because a 10 us clock leaves setup thousands of nanoseconds to spare.
 

@@ -6,7 +6,7 @@ One switched-capacitor stage resolves 1.5 bits a cycle. Two comparators at VCM �
 
 ## Use
 
-The chip supplies VDD and VSS, three references, a clock and a reset, and reads ten code bits when DRDY rises.
+The chip supplies VDD and VSS, three references, a clock, a reset and PD, which it holds low to convert, and reads ten code bits when DRDY rises.
 
 - **References.** VREFP, VREFN and VCM come from the chip's reference buffers. In every bit the stage switches the bottom plate of CA (about 1 pF) to one of them, so they must settle that charge within a clock period. Our benches drive each through 100 Ohm. The comparator thresholds come from a resistor string between VREFP and VREFN, whose current (under 0.25 uA by design) is drawn from the references and not from VDD, so it is reported apart from the supply current.
 - **Input.** VIN charges the hold capacitor CH (about 1 pF) while the stage tracks, and is sampled at the rising CLK edge that ends cycle 12. Our benches drive it through 1 kOhm. The ideal code is floor((VIN − VREFN) / LSB), which gives 512 at 0.9 V.
@@ -26,6 +26,7 @@ The chip supplies VDD and VSS, three references, a clock and a reset, and reads 
 | VCM | analog input | common-mode reference, midway between VREFP and VREFN |
 | CLK | digital input | conversion clock |
 | RST_N | digital input | reset, active low |
+| PD | digital input | power-down, active high, synchronised to CLK; held low to convert |
 | CODE9 to CODE0 | digital output | conversion result, straight binary, CODE9 the most significant bit |
 | DRDY | digital output | high for one CLK period when a new code is on CODE |
 
@@ -64,7 +65,6 @@ The figures come from the clean-clone run of `.ci/run` on commit 4a9efe8, which 
 | SNDR with the input-referred offset at ±40 mV | 57.80 | | | dB | model_sndr | model |
 | Model codes against transistor codes at 0.51, 0.6, 1.2 and 1.29 V | | | 1 | LSB | agree | model, extracted stage |
 | Supply current at 2 kS/s, tt | | 1.56 | | uA | supply | extracted stage |
-| of which the controller (replica on kit cells) | | 0.05 | | uA | supply | extracted stage |
 | OTA loop gain in the doubling phase, OUT at 0.5 to 1.3 V, 0 and 70 °C | 80.7 | 83.5 | | dB | loop | extracted |
 | Phase margin in the doubling phase | 75.7 | 76.2 | | deg | loop | extracted |
 | Phase margin with CH in feedback | 67.9 | 68.8 | | deg | loop | extracted |
